@@ -1,0 +1,276 @@
+// Batrel receiver logic
+
+`timescale 1ns/1ps
+
+module batrel_logic #(
+    parameter int INIT_PHASE = 0,       // window start, in sample counts
+    parameter int CORRECTION = 1,       // score peak to symbol edge, in samples
+    parameter int LOCK_SCORE = 40,      // least best score to assert lock
+    parameter int LOCK_MARGIN = 12,     // best score over every phase more than two samples away
+    parameter int LOCK_CHANGES = 3,     // bit changes seen at the window phase before lock
+    parameter int STEP_CHANGES = 4,     // bit changes between tracking steps
+    parameter int STEP_MARGIN = 8,      // neighbour score over the window phase to step
+    parameter bit AZ_CLEAR_ON = 1'b1    // slicer output that clears a trial trim bit
+) (
+    input  logic        lclk,           // logic clock, mid-phase
+    input  logic        pd,
+    input  logic        ready,
+    input  logic        sign_in,        // sign comparator, last decision
+    input  logic        slice_in,       // slicer, last decision
+    output logic [19:0] wsel,           // units written in the next ph1
+    output logic [19:0] rsel,           // units read in this ph2
+    output logic        integ,          // chopper integrates in this ph2, else dumps
+    output logic        irst,           // integrator reset
+    output logic        trk,            // slicer tracks in the next ph1
+    output logic        slc,            // slicer compares in this ph2
+    output logic        az,             // slicer auto-zero in this ph2
+    output logic [4:0]  trim,
+    output logic        dout,
+    output logic        dclk,
+    output logic        lock
+);
+
+    // reset synchroniser
+    logic rst_async, rst_meta, rst_sync;
+    assign rst_async = pd | ~ready;
+
+    always_ff @(posedge lclk or posedge rst_async)
+        if (rst_async) {rst_sync, rst_meta} <= 2'b11;
+        else           {rst_sync, rst_meta} <= {rst_meta, 1'b0};
+
+    typedef enum logic [1:0] {IDLE, AUTOZERO, RUN} state_t;
+    state_t state;
+    logic [2:0] az_bit;
+
+    // period counters
+    logic [4:0] unit;                   // keep unit of this period, 0 to 17
+    logic [3:0] sample;                 // free sample count
+    logic [3:0] phase;                  // window start in sample counts
+    logic [3:0] slot, slot_next;        // place in the window
+    logic [5:0] valid_count;            // periods since array writes began
+
+    assign slot = sample - phase;
+    assign slot_next = slot + 4'd1;
+
+    function automatic logic [4:0] wrap18(input logic [5:0] value);
+        return (value >= 6'd18) ? 5'(value - 6'd18) : 5'(value);
+    endfunction
+
+    // sign changes m[n] = s[n] xor s[n-2], newest in bit 0
+    logic [31:0] changes;
+    logic [1:0]  sign_delay;
+    logic [4:0]  count_new, count_old;  // m over the last window and the one before
+    logic signed [5:0] count_step;
+    logic [9:0]  score [16];
+    logic [3:0]  lock_changes, step_changes;
+    logic        scoring, phase_moved;
+
+    assign count_step = $signed({1'b0, count_new}) - $signed({1'b0, count_old});
+    assign scoring = (valid_count >= 6'd51);
+
+    // add a quarter of the squared count step, saturating, with a leak once locked
+    function automatic logic [9:0] scored_value(input logic [9:0] old, input logic locked);
+        logic [11:0] sum;
+        sum = 12'(old) + 12'((count_step * count_step) >> 2) - (locked ? 12'(old >> 4) : 12'd0);
+        return (sum > 12'h3ff) ? 10'h3ff : 10'(sum);
+    endfunction
+
+    // scan one phase a period for the highest plateau
+    logic [9:0]  scan_top, scan_value, best_score, here_score, early_score, late_score;
+    logic [3:0]  scan_start, scan_length, scan_distance, best_phase;
+    logic        scan_in_run, scan_far_ok, far_ok, scan_extends;
+
+    assign scan_value = score[sample];
+    assign scan_distance = sample - best_phase - 4'(CORRECTION);
+    assign scan_extends = (scan_value == scan_top) && scan_in_run;
+
+    always_ff @(posedge lclk or posedge rst_async) begin
+        if (rst_async) begin
+            scan_top <= '0;
+            scan_start <= '0;
+            scan_length <= '0;
+            scan_in_run <= 1'b0;
+            scan_far_ok <= 1'b1;
+            far_ok <= 1'b0;
+            best_phase <= '0;
+            best_score <= '0;
+            here_score <= '0;
+            early_score <= '0;
+            late_score <= '0;
+        end else if (state == RUN) begin
+            // the window phase and its neighbours, for tracking
+            if (sample == phase) here_score <= scan_value;
+            if (sample == phase - 4'd1) early_score <= scan_value;
+            if (sample == phase + 4'd1) late_score <= scan_value;
+
+            if (sample == 4'd0 || scan_value > scan_top) begin
+                scan_top <= scan_value;
+                scan_start <= sample;
+                scan_length <= 4'd1;
+                scan_in_run <= 1'b1;
+            end else if (scan_extends) begin
+                scan_length <= scan_length + 4'd1;
+            end else begin
+                scan_in_run <= 1'b0;
+            end
+
+            // far phases against the last scan's best
+            if (scan_distance > 4'd2 && scan_distance < 4'd14
+                && 11'(scan_value) + 11'(LOCK_MARGIN) > 11'(best_score))
+                scan_far_ok <= 1'b0;
+            else if (sample == 4'd0)
+                scan_far_ok <= 1'b1;
+
+            if (sample == 4'd15) begin
+                if (scan_value > scan_top) begin
+                    best_score <= scan_value;
+                    best_phase <= 4'd15 - 4'(CORRECTION);
+                end else begin
+                    best_score <= scan_top;
+                    best_phase <= scan_start + (scan_length - 4'(!scan_extends)) / 2 - 4'(CORRECTION);
+                end
+                far_ok <= scan_far_ok;
+            end
+        end
+    end
+
+    // sequencer, auto-zero, search and data
+    always_ff @(posedge lclk or posedge rst_async) begin
+        if (rst_async) begin
+            state <= IDLE;
+            az_bit <= 3'd4;
+            trim <= 5'b10000;
+            az <= 1'b0;
+            unit <= '0;
+            sample <= '0;
+            phase <= 4'(INIT_PHASE);
+            valid_count <= '0;
+            rsel <= '0;
+            integ <= 1'b0;
+            slc <= 1'b0;
+            changes <= '0;
+            sign_delay <= '0;
+            count_new <= '0;
+            count_old <= '0;
+            for (int p = 0; p < 16; p++) score[p] <= '0;
+            lock <= 1'b0;
+            lock_changes <= '0;
+            step_changes <= '0;
+            dout <= 1'b0;
+            dclk <= 1'b0;
+            phase_moved <= 1'b0;
+        end else if (rst_sync) begin
+            state <= IDLE;
+        end else begin
+            case (state)
+                IDLE: begin
+                    state <= AUTOZERO;
+                    az <= 1'b1;
+                    trim <= 5'b10000;
+                end
+
+                AUTOZERO: begin
+                    // successive approximation, one trim bit a period
+                    logic [4:0] kept;
+                    kept = (slice_in == AZ_CLEAR_ON) ? (trim & ~(5'b00001 << az_bit)) : trim;
+                    if (az_bit == 3'd0) begin
+                        trim <= kept;
+                        az <= 1'b0;
+                        state <= RUN;
+                    end else begin
+                        trim <= kept | (5'b00001 << (az_bit - 3'd1));
+                        az_bit <= az_bit - 3'd1;
+                    end
+                end
+
+                RUN: begin
+                    // array pointers from the one unit counter
+                    unit <= wrap18(6'(unit) + 6'd1);
+                    sample <= sample + 4'd1;
+                    if (valid_count != 6'h3f) valid_count <= valid_count + 6'd1;
+                    rsel <= '0;
+                    if (valid_count >= 6'd16) begin
+                        rsel[wrap18(6'(unit) + 6'd3)] <= 1'b1;
+                        rsel[18 + ((unit + 5'd1) & 5'd1)] <= 1'b1;
+                    end
+
+                    // guard samples 0 and 15 are compared but dumped
+                    integ <= (slot_next >= 4'd1) && (slot_next <= 4'd14) && (valid_count >= 6'd16) && !phase_moved;
+                    slc <= (slot_next == 4'd15) && trk;
+                    phase_moved <= 1'b0;
+
+                    // a new sign for every compared sample
+                    if (valid_count >= 6'd17) begin
+                        sign_delay <= {sign_delay[0], sign_in};
+                        changes <= {changes[30:0], sign_in ^ sign_delay[1]};
+                        count_new <= count_new + 5'(sign_in ^ sign_delay[1]) - 5'(changes[15]);
+                        count_old <= count_old + 5'(changes[15]) - 5'(changes[31]);
+                    end
+
+                    // score the window that ended two samples ago, which started at this sample count
+                    if (scoring) begin
+                        score[sample] <= scored_value(score[sample], lock);
+                        if (sample == phase && count_step * count_step >= 16) begin
+                            if (lock_changes != 4'hf) lock_changes <= lock_changes + 4'd1;
+                            if (step_changes != 4'hf) step_changes <= step_changes + 4'd1;
+                        end
+                    end
+
+                    // move the window only at a window start
+                    if (slot_next == 4'd0 && scoring) begin
+                        if (!lock) begin
+                            if (best_score >= 10'(LOCK_SCORE) && lock_changes >= 4'(LOCK_CHANGES) && far_ok) begin
+                                lock <= 1'b1;
+                                step_changes <= '0;
+                                if (best_phase != phase) begin
+                                    phase <= best_phase;
+                                    phase_moved <= 1'b1;
+                                end
+                            end
+                        end else if (step_changes >= 4'(STEP_CHANGES)) begin
+                            if (11'(late_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
+                                phase <= phase + 4'd1;
+                                phase_moved <= 1'b1;
+                                step_changes <= '0;
+                            end else if (11'(early_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
+                                phase <= phase - 4'd1;
+                                phase_moved <= 1'b1;
+                                step_changes <= '0;
+                            end
+                        end
+                    end
+
+                    // bit out, bit clock in the middle of the bit
+                    if (slc) begin
+                        dout <= slice_in;
+                        dclk <= 1'b0;
+                    end else if (slot_next == 4'd8) begin
+                        dclk <= 1'b1;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // ph1 selects, moved in the middle of ph2
+    always_ff @(negedge lclk or posedge rst_async) begin
+        if (rst_async) begin
+            wsel <= '0;
+            trk <= 1'b0;
+            irst <= 1'b1;
+        end else begin
+            wsel <= '0;
+            trk <= 1'b0;
+            irst <= 1'b1;
+            if (state == RUN) begin
+                wsel[wrap18(6'(unit) + 6'd1)] <= 1'b1;
+                wsel[18 + ((unit + 5'd1) & 5'd1)] <= 1'b1;
+                trk <= (slot_next == 4'd15) && (valid_count >= 6'd16);
+                irst <= (slot == 4'd15) || (valid_count < 6'd17) || phase_moved;
+            end
+        end
+    end
+
+endmodule
