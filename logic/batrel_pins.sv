@@ -4,7 +4,8 @@
 
 module batrel_pins (
     input  logic [4:0]  in_bits,        // slice, sign, ready, pd, lclk
-    output logic [52:0] out_bits        // active low, each into one inverting driver
+    output logic [20:0] out_high,       // active low, each into one inverting driver
+    output logic [31:0] out_low
 );
 
     logic [19:0] wsel, rsel;
@@ -18,7 +19,7 @@ module batrel_pins (
         .dout, .dclk, .lock
     );
 
-    // drivers invert, so the pins carry complements
-    assign out_bits = ~{lock, dclk, dout, trim, az, slc, trk, irst, integ, rsel, wsel};
+    // Split the outputs because d_cosim on Verilator drops bits above 31 in a wider vector.
+    assign {out_high, out_low} = ~{lock, dclk, dout, trim, az, slc, trk, irst, integ, rsel, wsel};
 
 endmodule
