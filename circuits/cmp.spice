@@ -46,43 +46,49 @@ xinv3_p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xinv4_n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv4_p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Trim capacitors on the stage nodes
-* Each is an NMOS gate on a stage node, a full capacitor while its channel sits
+* Trim capacitors on the latch nodes
+* Each is an NMOS gate on a latch node, a full capacitor while its channel sits
 * at ground and nearly none while it sits at vdd. Every bit swaps a wide and a
 * 0.42 um device between the two sides, so the node capacitance does not
-* depend on the code and the step is set by the width difference alone (about
-* 0.1 um a unit, since a whole 0.42 um device moves the flip point by 3 mV).
+* depend on the code and the step is set by the width difference alone (0.14 um
+* a unit, since a whole 0.42 um device moves the flip point by about 2 mV).
 * A set bit loads the n side, so a higher code lowers the flip point, the
 * direction that the logic's search (a trial bit cleared on q high) needs.
-xtrim0_na t0b stage_n t0b vss sky130_fd_pr__nfet_01v8 w=0.515 l=0.15 ad=0.149 as=0.149 pd=1.61 ps=1.61 ; 0.095 um over the 0.42 um partner
-xtrim0_nb t0 stage_n t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim0_pa t0 stage_p t0 vss sky130_fd_pr__nfet_01v8 w=0.515 l=0.15 ad=0.149 as=0.149 pd=1.61 ps=1.61
-xtrim0_pb t0b stage_p t0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim1_na t1b stage_n t1b vss sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xtrim1_nb t1 stage_n t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim1_pa t1 stage_p t1 vss sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xtrim1_pb t1b stage_p t1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim2_na t2b stage_n t2b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xtrim2_nb t2 stage_n t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim2_pa t2 stage_p t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xtrim2_pb t2b stage_p t2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim3_na t3b stage_n t3b vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 ad=0.342 as=0.342 pd=2.94 ps=2.94
-xtrim3_nb t3 stage_n t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim3_pa t3 stage_p t3 vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 ad=0.342 as=0.342 pd=2.94 ps=2.94
-xtrim3_pb t3b stage_p t3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim4_na t4b stage_n t4b vss sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 ad=0.563 as=0.563 pd=4.46 ps=4.46
-xtrim4_nb t4 stage_n t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim4_pa t4 stage_p t4 vss sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 ad=0.563 as=0.563 pd=4.46 ps=4.46
-xtrim4_pb t4b stage_p t4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* On the stage nodes the same capacitors also sped their side's latch node
+* through charge sharing, and the slicer's auto-zero went the wrong way.
+xtrim0_na t0b latch_n t0b vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.162 as=0.162 pd=1.7 ps=1.7 ; 0.14 um over the 0.42 um partner
+xtrim0_nb t0 latch_n t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim0_pa t0 latch_p t0 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.162 as=0.162 pd=1.7 ps=1.7
+xtrim0_pb t0b latch_p t0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim1_na t1b latch_n t1b vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim1_nb t1 latch_n t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim1_pa t1 latch_p t1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim1_pb t1b latch_p t1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim2_na t2b latch_n t2b vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54
+xtrim2_nb t2 latch_n t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim2_pa t2 latch_p t2 vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54
+xtrim2_pb t2b latch_p t2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim3_na t3b latch_n t3b vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.447 as=0.447 pd=3.66 ps=3.66
+xtrim3_nb t3 latch_n t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim3_pa t3 latch_p t3 vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.447 as=0.447 pd=3.66 ps=3.66
+xtrim3_pb t3b latch_p t3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim4_na t4b latch_n t4b vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.15 ad=0.771 as=0.771 pd=5.9 ps=5.9
+xtrim4_nb t4 latch_n t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim4_pa t4 latch_p t4 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.15 ad=0.771 as=0.771 pd=5.9 ps=5.9
+xtrim4_pb t4b latch_p t4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Buffer the latch nodes
-* The latch nodes see only these inverters and the pulse gates, whose load
-* does not depend on the last decision. The NAND latch of the first draft
-* loaded the latch nodes by its own state and gave over 1 mV of hysteresis.
+* The latch nodes see only these matched inverters. Any other gate on them
+* loads them by the last decision (a NAND latch, or a pulse gate whose inner
+* node floats), which gave up to 10 mV of hysteresis in the slicer.
 xbuf_pn set_p latch_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuf_pp set_p latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbuf_nn set_n latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuf_np set_n latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xback_pn back_p set_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xback_pp back_p set_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xback_nn back_n set_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xback_np back_n set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Hold the decision in a NOR latch
 xsr_qn1 q set_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -95,15 +101,15 @@ xsr_qbp1 sr_qb set_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.
 xsr_qbp2 qb q sr_qb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=2.84 ps=2.84
 
 * Drive the decision pulses
-* dp needs latch_p low and latch_n above the buffer threshold, and dn the
-* reverse, so the two can never be high together even while the latch hangs.
-xdp_p1 dp_mid latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.5 ns rise into 30 fF
+* dp needs set_p high and set_n low, and dn the reverse, so the two can never
+* be high together even while the latch hangs.
+xdp_p1 dp_mid back_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.5 ns rise into 30 fF
 xdp_p2 dp set_n dp_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdp_n1 dp latch_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp_n1 dp back_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp_n2 dp set_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_p1 dn_mid latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn_p1 dn_mid back_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn_p2 dn set_p dn_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_n1 dn latch_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn_n1 dn back_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn_n2 dn set_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cmp
