@@ -1,68 +1,79 @@
 Batrel receiver, acquisition from enable at 100 mV
-* pd falls and symbols start at t = 0. Symbol 0 is the reference, symbol 1 is left to start-up,
-* symbols 2 to 9 carry the counted bits 0 1 1 0 1 0 0 1 (a 0 after a 1 first).
+* Symbol 0 is the reference and symbol 1 is left to start-up. Symbols 2 to 9 carry
+* the counted bits 0 1 1 0 1 0 0 1, so the first counted bit is a 0 after a 1.
 
-.include ../circuits/receiver.spice
-
-* corner-dependent carrier phase, for samples on zero crossings
 .param data_mv = 100
-.param interferer_gain = 3.98
-.param carrier_deg = {vdd < 1.75 ? -16 : (vdd > 1.85 ? -16 : -16)}
-
-vdd vdd 0 {vdd}
-
-* clock through 50 Ohm, 1 ns edges
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
-rclk clk_src clk16 50
-
-* enable at t = 0
-vpd pd_src 0 pwl(0 {vdd} 1n 0)
-rpd pd_src pd 50
-
-* DPSK phase state of each symbol, +1 or -1
-vstate state 0 pwl(0 1 0.999u 1 1u -1 1.999u -1 2u -1 2.999u -1 3u 1 3.999u 1 4u -1 4.999u -1 5u -1 5.999u -1
-+ 6u 1 6.999u 1 7u 1 7.999u 1 8u 1 8.999u 1 9u -1 9.999u -1 10u -1 11u -1)
-
-* data on the carrier plus the power-link interferer at its peak at enable, 500 Ohm a side
-bdata data 0 v = {data_mv*1e-3}*v(state)*sin(2*pi*20e6*time + {carrier_deg}*pi/180)
-+ + {interferer_gain*data_mv*1e-3}*cos(2*pi*1e6*time)
-ep src_p 0 data 0 0.5
-en src_n 0 data 0 -0.5
-rsp src_p rf_p 500
-rsn src_n rf_n 500
-
-* test pins idle, outputs loaded by the next stage
-vtest test_en 0 0
-vsel0 test_sel0 0 0
-vsel1 test_sel1 0 0
-catest atest 0 2p
-cdout dout 0 20f
-cdclk dclk 0 20f
-clock lock 0 20f
-
-xrx vdd 0 rf_p rf_n clk16 pd test_en test_sel0 test_sel1 atest dout dclk lock receiver
-
-.tran 0.1n 10.55u
-.save v(dout) v(lock) v(xrx.int_p) v(xrx.int_n) v(xrx.ready) v(dclk)
-
-* bits read in the middle of each decision
-.meas tran bit2 find v(dout) at=3.5u
-.meas tran bit3 find v(dout) at=4.5u
-.meas tran bit4 find v(dout) at=5.5u
-.meas tran bit5 find v(dout) at=6.5u
-.meas tran bit6 find v(dout) at=7.5u
-.meas tran bit7 find v(dout) at=8.5u
-.meas tran bit8 find v(dout) at=9.5u
-.meas tran bit9 find v(dout) at=10.5u
-.meas tran supply find v(vdd) at=1u
-.meas tran ready_at when v(xrx.ready)={vdd/2} rise=1
+.param s0 = 1 s1 = -1 s2 = -1 s3 = 1 s4 = -1 s5 = -1 s6 = 1 s7 = 1 s8 = 1 s9 = -1 s10 = -1
+.include receiver_rig.sp
 
 .control
-run
-let h = supply/2
+set xtrtol=7
+save v(dout) v(xrx.int_p) v(xrx.int_n) v(xrx.trk) v(xrx.ready) v(xrx.th_p) v(xrx.th_n) v(vdd)
+echo "receiver: running 10.55 us from enable"
+tran 1n 10.55u
+echo "receiver: transient done"
+rusage cputime
+
+* read each bit in the middle of its decision
+meas tran supply find v(vdd) at=1u
+let half = supply/2
+meas tran bit2 find v(dout) at=3.5u
+meas tran bit3 find v(dout) at=4.5u
+meas tran bit4 find v(dout) at=5.5u
+meas tran bit5 find v(dout) at=6.5u
+meas tran bit6 find v(dout) at=7.5u
+meas tran bit7 find v(dout) at=8.5u
+meas tran bit8 find v(dout) at=9.5u
+meas tran bit9 find v(dout) at=10.5u
+let correct = (bit2 lt half) + (bit3 gt half) + (bit4 gt half) + (bit5 lt half) + (bit6 gt half) + (bit7 lt half) + (bit8 lt half) + (bit9 gt half)
+echo "correct_bits = $&correct"
+
+* take the integrator level where the slicer stops tracking it
+let level = v(xrx.int_p) - v(xrx.int_n)
+meas tran end2 when v(xrx.trk)=$&half fall=1 td=2.5u
+meas tran end3 when v(xrx.trk)=$&half fall=1 td=3.5u
+meas tran end4 when v(xrx.trk)=$&half fall=1 td=4.5u
+meas tran end5 when v(xrx.trk)=$&half fall=1 td=5.5u
+meas tran end6 when v(xrx.trk)=$&half fall=1 td=6.5u
+meas tran end7 when v(xrx.trk)=$&half fall=1 td=7.5u
+meas tran end8 when v(xrx.trk)=$&half fall=1 td=8.5u
+meas tran end9 when v(xrx.trk)=$&half fall=1 td=9.5u
+meas tran level2 find level at=end2
+meas tran level3 find level at=end3
+meas tran level4 find level at=end4
+meas tran level5 find level at=end5
+meas tran level6 find level at=end6
+meas tran level7 find level at=end7
+meas tran level8 find level at=end8
+meas tran level9 find level at=end9
+let taps = v(xrx.th_p) - v(xrx.th_n)
+meas tran threshold find taps at=5u
+let one_level_mv = 1000*min(min(min(level3, level4), level6), level9)
+let zero_level_mv = 1000*max(max(max(level2, level5), level7), level8)
+let threshold_mv = 1000*threshold
+echo "one_level_mv = $&one_level_mv"
+echo "zero_level_mv = $&zero_level_mv"
+echo "threshold_mv = $&threshold_mv"
+let level2_mv = 1000*level2
+echo "level2_mv = $&level2_mv"
+let level3_mv = 1000*level3
+echo "level3_mv = $&level3_mv"
+let level4_mv = 1000*level4
+echo "level4_mv = $&level4_mv"
+let level5_mv = 1000*level5
+echo "level5_mv = $&level5_mv"
+let level6_mv = 1000*level6
+echo "level6_mv = $&level6_mv"
+let level7_mv = 1000*level7
+echo "level7_mv = $&level7_mv"
+let level8_mv = 1000*level8
+echo "level8_mv = $&level8_mv"
+let level9_mv = 1000*level9
+echo "level9_mv = $&level9_mv"
+
+* time the bias ready flag
+meas tran ready_at when v(xrx.ready)=$&half rise=1
 let ready_ns = ready_at*1e9
 echo "ready_ns = $&ready_ns"
-let correct = (bit2 < h) + (bit3 > h) + (bit4 > h) + (bit5 < h) + (bit6 > h) + (bit7 < h) + (bit8 < h) + (bit9 > h)
-echo "correct_bits = $&correct"
 .endc
 .end

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module batrel_logic #(
-    parameter int INIT_PHASE = 0,       // window start, in sample counts
+    parameter int INIT_PHASE = 6,       // window start, in sample counts
     parameter int CORRECTION = 1,       // score peak to symbol edge, in samples
     parameter int LOCK_SCORE = 40,      // least best score to assert lock
     parameter int LOCK_MARGIN = 12,     // best score over every phase more than two samples away
