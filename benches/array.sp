@@ -126,20 +126,11 @@ xarray vdd 0 pre_p pre_n bus_p bus_n vcm ph1 ph1e ph2
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 rn16 rn17 rn18 rn19 sc_array
 
 * bus P load: sign comparator and chopper
-xsign vdd 0 bus_p bus_n vcm samp2 ph1 strobe 0 0 0 0 vdd sign signb sign_dp sign_dn cmp
+* The chopper empties bus P into the integrator inputs after every decision, and the
+* integrator's virtual ground is taken as vcm.
+xsign vdd 0 bus_p bus_n vcm samp2 ph1 strobe 0 0 0 0 vdd sign signb dp dn cmp
 csign sign 0 5f
 csignb signb 0 5f
-csign_dp sign_dp 0 30f
-csign_dn sign_dn 0 30f
-
-* empty bus P into the integrator inputs after every strobe
-* A decision pulse from a source stands in for the comparator's, which stays undecided on a few
-* millivolts within the strobe at tt and would leave bus P charged for the next share. The
-* integrator's virtual ground is taken as vcm.
-vdp dp_src 0 pulse(0 {vdd} 49.5n 1n 1n 12n {period})
-rdp dp_src dp 50
-vdn dn_src 0 0
-rdn dn_src dn 50
 vinteg integ_src 0 {vdd}
 rinteg integ_src integ 50
 xchop vdd 0 bus_p bus_n vcm vcm vcm dp dn integ chopper
