@@ -34,13 +34,14 @@ mna_n a_n samp pre_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * plate A short for the transfer
 msh a_p sharb a_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; plates A sit near 1.2 V, so a pfet alone
 
-* plate B clamp to vcm, a gate pair of about 700 Ohm
+* plate B clamp to vcm, a gate pair with a low-threshold nfet
 * The clamp's resistance times Cs delays the sampling instant. A lone 0.5 um nfet at mid-rail let
 * plate B follow the preamp by 100 mV and made that delay depend on vcm and the slope, so equal
-* samples 16 periods apart did not cancel. The clamp's own charge is equal on both plates.
-mcl_p b_p clamp vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; plate B within 7 mV of vcm at 50 mV/ns
-mcl_n b_n clamp vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-mclp_p b_p clampb vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet for equal conductance
+* samples 16 periods apart did not cancel. The clamp's own charge is equal on both plates, and its
+* gate sits at 0 V while the unit holds, so the low threshold costs no leakage.
+mcl_p b_p clamp vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; plate B within 3 mV of vcm at tt, 10 mV at ss
+mcl_n b_n clamp vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+mclp_p b_p clampb vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; helps where vcm sits high at 1.9 V
 mclp_n b_n clampb vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * plate B to bus P
