@@ -4,8 +4,9 @@
 .include ../circuits/receiver.spice
 
 * carrier phase for samples on zero crossings
-* Set from the bus P pattern of a 4.2 us receiver run at tt. The ss and ff values are not measured yet.
-.param carrier_deg = -24
+* Set so that the compared samples of a flipped symbol alternate between zero and a peak on bus P
+* in a 2.1 us receiver run at tt. The same value stands at ss and ff, where it is not measured yet.
+.param carrier_deg = -34
 .param interferer_gain = 3.98
 
 vdd vdd 0 {vdd}
