@@ -1,0 +1,101 @@
+# Batrel
+
+Batrel is a non-coherent DPSK data receiver hard macro for a retinal-prosthesis implant on SKY130. It recovers 1 Mb/s data on a 20 MHz carrier, subsampled at 16 MHz, beside the implant's 1 MHz power-link interferer at up to 12 dB above the data. One symbol lasts one interferer period, so a sample and the sample 16 periods earlier see the same carrier phase and the same interferer value. The receiver subtracts each such pair on a switched-capacitor array, a StrongARM comparator takes the sign of the difference and steers a chopper, and a fully differential integrator sums the absolute differences over the symbol. A second comparator, auto-zeroed, slices the bit against VDD/16. The principle follows Zhou, Yuce and Liu, "A Non-Coherent DPSK Data Receiver With Interference Cancellation for Dual-Band Transcutaneous Telemetries", IEEE Journal of Solid-State Circuits, 2008 (Sections II and III).
+
+```
+ rf_p,rf_n --> preamp --+--> sc_array (18 keep + 2 compare units) --> bus P --+--> chopper/dump --> integrator --+--> slicer --> logic --> dout, dclk, lock
+               HPF 5 MHz|    plate A sampled, plate B to bus P               |                    OTA, Cf,     |    SC threshold
+               12 dB    |                                                    +--> signcmp ---------^  SC CMFB     +--> testmux --> atest
+ clk16 --> clockgen --> ph1, ph1e, ph2, samp2, strobe, lclk
+ pd ----> bias (beta multiplier, start-up, ready, ladder: vcm, threshold taps) --> every block
+```
+
+Every block is a hand-written SPICE subcircuit in `circuits/`, and the receiver's logic is synthesisable SystemVerilog in `logic/`, co-simulated in ngspice through d_cosim on a Verilator build.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| rf_p, rf_n | analog in | data coil, AC-coupled inside |
+| clk16 | in | 16 MHz sampling clock |
+| pd | in | power-down, active high |
+| test_en, test_sel0, test_sel1 | in | test mux enable and select (0 int_p, 1 int_n, 2 th_p, 3 th_n) |
+| atest | analog out | test pad |
+| dout, dclk, lock | out | recovered bit, bit clock, search locked |
+
+When pd falls, the bias starts and raises its ready flag. The logic leaves reset two clock edges later, runs the slicer's auto-zero, and then starts writing the array, so the first valid decision is for the second symbol after enable.
+
+## Results
+
+Every figure below comes from the schematic (kit device models with junction areas and estimated wire loads) and names the run that gave it. No block has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built.
+
+The figures of the specification's rows come from the whole sign-off run `signoff run signoff/batrel.toml` on the schematic at commit "Put the receiver bench's samples on carrier zero crossings with the new array units" (the run that CI repeats). tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| acquire_typical, correct bits of 8 from enable, 100 mV data, interferer at +12 dB | at least 8 | 8 | | | met on the schematic |
+| acquire_every_corner, the same run at every corner | at least 8 | 8 | 7 | 6 | missed at ss and ff, pending |
+| ota_phase_margin, least loop phase margin of the integrator (degrees) | at least 55 | 64.4 | 65.4 | 65.7 | met on the schematic |
+| ota_phase_margin_slow, the same at ss, 0 and 70 C (degrees) | at least 55 | | 65.4 at 0 C, 66.3 at 70 C | | met on the schematic |
+| cmfb_settling, output common mode within 10 mV after enable (ns) | at most 1,000 | 713.9 | 715.1 | 710.7 | met on the schematic |
+| bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.4 | 75.7 | 46.7 | met on the schematic |
+| test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | met on the schematic |
+
+The receiver bench also prints the integrator's level at the end of each window, where the slicer stops tracking it. In the same run at tt the lowest 1 level was 722 mV, the highest 0 level 14.4 mV and the threshold (th_p - th_n) 112.5 mV, and the bias ready flag rose 83 ns after pd fell. At ss the 1 level falls to 347 mV and one 0 (12.5 mV at the integrator) was still sliced as a 1. At ff the 0 level rises to 106 mV against a 118.7 mV threshold and two 0s read as 1s. Both misses are listed in `signoff/pending` with what is known of their cause.
+
+The block benches print their own figures. These come from `signoff sim signoff/batrel.toml BENCH --corner C` on the schematic, run one corner at a time.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| comparator decision from the strobe at +1 mV (ns) | 1.09 | 1.11 | 1.35 |
+| comparator offset at trim code 16 (mV) | 0.28 | -5.2 | -0.97 |
+| comparator trim step and range (mV) | 1.69, 52.5 | 1.81, 56.1 | 1.58, 48.9 |
+| comparator supply current at 16 MHz (uA) | 2.9 | 2.5 | 3.8 |
+| slicer flip point against the threshold taps after auto-zero (mV) | 0.016 | 5.2 | -3.3 |
+| array residue of equal samples on bus P (mV) | 0.14 | 0.89 | 0.05 |
+| array error of unequal pairs against the ideal share (%) | 2.6 | 16.3 | 6.6 |
+| array plate B movement while clamped (mV) | 2.8 | 10.1 | 1.4 |
+
+The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
+
+## Running it
+
+You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, make, g++), the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic and the pin-order test library with
+
+    make all
+
+and run the project's tests and `signoff run` on every configuration in `signoff/` with
+
+    make check
+
+`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make search` runs the logic's edge search on a sampled-signal channel in Icarus.
+
+## Benches and CPU time
+
+CPU times are user time of `signoff sim signoff/batrel.toml BENCH --corner tt`, one ngspice thread a run, on this project's 8-core machine.
+
+| Bench | What it runs | Corners | CPU time at tt |
+|---|---|---|---|
+| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early | tt ss ff | 11.9 min (1.13 min per simulated us) |
+| array | bias, clock generator, preamp and array with timed selects, sign comparator and chopper on bus P, 2.56 us | tt ss ff | 4.1 to 5.2 min |
+| ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 14.3 s (with the 0 and 70 C runs) |
+| cmfb | integrator alone from enable, 2 us | tt ss ff | 7.5 s |
+| bias_start | bias from pd release, from a 1 us supply ramp, and from a forced zero-current state | tt ss ff | 3.7 s |
+| mux | test mux on-resistance sweep | ss | 1.6 s |
+| cmp_trim | comparator flip point at trim codes 0, 15, 16 and 31, decision time, current | tt ss ff | 8.9 s |
+| slicer | slicer flip point against the threshold taps, before and after a trim search | tt ss ff | 9.8 s |
+
+A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). The whole sign-off run took 36 CPU minutes and 12.3 minutes of wall time before the block benches gained rows of their own.
+
+The receiver runs at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit. A tight run of the same receiver bench at `.tran 0.1n` with ngspice's defaults was compared with it on the circuits of commit "Hold plate B with a gate-pair clamp and add the array bench", at tt, on every end-of-window integrator level:
+
+| Symbol | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|
+| tight, mV | 18.0 | 836.0 | 849.7 | 14.9 | 835.1 | 15.0 | 0.1 | 835.3 |
+| bench settings, mV | 12.7 | 822.8 | 835.1 | 11.7 | 821.0 | 12.1 | -0.4 | 821.3 |
+
+The bench's settings read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low, and both runs read all 8 bits correctly. The tight run took 41.7 CPU minutes and the bench's settings 11.9, so the bench keeps `.tran 1n` with xtrtol=7. Note that a comparison with the model within 10% must allow for this difference.
+
+## Documents
+
+- `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
+- `doc/design_review.rst`: the findings of the design reviews, with their status and the test that covers each.
