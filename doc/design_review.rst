@@ -33,7 +33,7 @@ Review of the plan
    * - DR4
      - high
      - The plan's CPU estimate assumed a quarter of the real time points. A 1 us slice is timed first, and long runs become make targets.
-     - Timed (README, CPU time table).
+     - A 1 us slice of the receiver at tt took 58.6 CPU s. CI took 12.4 minutes of wall time and 53 CPU minutes.
      - README, receiver slice at tt.
    * - DR5
      - medium
@@ -154,7 +154,7 @@ Second review of the plan
    * - 2
      - medium
      - On a 1 ms supply ramp, ready rises near 1.1 to 1.2 V and the slicer's single auto-zero keeps a trim taken at too low a supply.
-     - Open.
+     - Open. The premise holds: on that ramp at ss and 0 C, ready rose at 1.32 V. The slicer's trim after the ramp is not run yet.
      - Slow-ramp run printing the final slicer offset: open.
    * - 3
      - medium
@@ -169,5 +169,5 @@ Second review of the plan
    * - 5
      - medium
      - A start-up that relies on an edge can stay at zero current on a slow supply ramp with pd low. The bias has a static start-up branch that injects current while pd is low and the core is idle.
-     - Branch built. ``bias_start`` has a 1 us ramp and a forced zero-current case, not a 1 ms ramp.
+     - Holds for the bias. With pd low and a 1 ms ramp to 1.7 V at ss and 0 C, the bias raised ready at 1.32 V (788 us) and a replica of the preamp tail settled at 272 uA, in a run of the bias alone outside the project's benches. ``bias_start`` itself has a 1 us ramp and a forced zero-current case, not yet the 1 ms ramp.
      - ``bias_start`` with a 1 ms ramp at ss and 0 C: open.

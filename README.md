@@ -28,7 +28,7 @@ When pd falls, the bias starts and raises its ready flag. The logic leaves reset
 
 Every figure below comes from the schematic (kit device models with junction areas and estimated wire loads) and names the run that gave it. No block has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built.
 
-The figures of the specification's rows come from the whole sign-off run `signoff run signoff/batrel.toml` on the schematic at commit "Put the receiver bench's samples on carrier zero crossings with the new array units" (the run that CI repeats). tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
+The figures come from the whole sign-off run `signoff run signoff/batrel.toml` on the schematic, as CI runs it (`bash .ci/run` in a fresh clone at commit "Add rows for the block benches, the README, the design notes and the review table"), which ended SIGNOFF OPEN. tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures of the specification's rows come from the whole sign-off run `signof
 
 The receiver bench also prints the integrator's level at the end of each window, where the slicer stops tracking it. In the same run at tt the lowest 1 level was 722 mV, the highest 0 level 14.4 mV and the threshold (th_p - th_n) 112.5 mV, and the bias ready flag rose 83 ns after pd fell. At ss the 1 level falls to 347 mV and one 0 (12.5 mV at the integrator) was still sliced as a 1. At ff the 0 level rises to 106 mV against a 118.7 mV threshold and two 0s read as 1s. Both misses are listed in `signoff/pending` with what is known of their cause.
 
-The block benches print their own figures. These come from `signoff sim signoff/batrel.toml BENCH --corner C` on the schematic, run one corner at a time.
+The block benches print their own figures, judged by rows of the project's own in the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -84,7 +84,7 @@ CPU times are user time of `signoff sim signoff/batrel.toml BENCH --corner tt`, 
 | cmp_trim | comparator flip point at trim codes 0, 15, 16 and 31, decision time, current | tt ss ff | 8.9 s |
 | slicer | slicer flip point against the threshold taps, before and after a trim search | tt ss ff | 9.8 s |
 
-A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). The whole sign-off run took 36 CPU minutes and 12.3 minutes of wall time before the block benches gained rows of their own.
+A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). CI, from a fresh clone with an empty HOME, took 12.4 minutes of wall time and 53 CPU minutes on 8 cores, nearly all of it in the whole sign-off run, so a 2-core machine needs about 27 minutes.
 
 The receiver runs at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit. A tight run of the same receiver bench at `.tran 0.1n` with ngspice's defaults was compared with it on the circuits of commit "Hold plate B with a gate-pair clamp and add the array bench", at tt, on every end-of-window integrator level:
 
