@@ -5,6 +5,15 @@ LOGIC := logic/batrel_logic.sv logic/batrel_pins.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# build the SystemVerilog prerequisites into a d_cosim library beside the target
+define verilate
+rm -rf $(@D) && mkdir -p $(@D)
+cat $(filter %.sv,$^) > $(@D)/batrel_pins.v
+cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pins.v > vlnggen.log 2>&1 \
+	|| { tail -20 vlnggen.log; exit 1; }
+test -s $@
+endef
+
 .PHONY: all logic walk test signoff check search clean
 
 all: logic walk
@@ -13,21 +22,13 @@ all: logic walk
 logic: $(BUILD)/logic/batrel_pins.so
 
 $(BUILD)/logic/batrel_pins.so: $(LOGIC)
-	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
-	cat $(LOGIC) > $(BUILD)/logic/batrel_pins.v
-	cd $(BUILD)/logic && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pins.v > vlnggen.log 2>&1 \
-		|| { tail -20 vlnggen.log; exit 1; }
-	test -s $@
+	$(verilate)
 
 # the pin wrapper around a walking-one stand-in, for the pin-order test
 walk: $(BUILD)/walk/batrel_pins.so
 
 $(BUILD)/walk/batrel_pins.so: logic/batrel_pins.sv tests/cosim/walk_logic.sv circuits/logic_io.spice
-	rm -rf $(BUILD)/walk && mkdir -p $(BUILD)/walk
-	cat logic/batrel_pins.sv tests/cosim/walk_logic.sv > $(BUILD)/walk/batrel_pins.v
-	cd $(BUILD)/walk && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pins.v > vlnggen.log 2>&1 \
-		|| { tail -20 vlnggen.log; exit 1; }
-	test -s $@
+	$(verilate)
 
 # the project's own tests
 test: all

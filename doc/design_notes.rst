@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while building Batrel, its cause and the fix. Figures come from the schematic at the typical corner unless a note says otherwise.
+Each note records a design failure met while building Batrel, its cause and the fix. Figures come from the schematic at the typical corner unless a note says otherwise. Comparator figures come from the ``cmp_trim`` and ``slicer`` benches, array figures from the ``array`` bench, and receiver figures from the ``receiver`` bench, each run with ``signoff sim`` or in the whole sign-off run.
 
 Co-simulation
 -------------
