@@ -102,6 +102,12 @@ meas tran t_ready when v(ready_a)=$&half rise=1
 let ready_ns = (t_ready - t_pd)*1e9
 print ready_ns
 
+* Report the tail at the first array write, eight clock periods after ready
+let t_write = t_ready + 500n
+meas tran tail_write find i(v.xla.vtail) at=$&t_write
+let tail_error_pct_at_first_write = 100*(tail_write/ia_end - 1)
+print tail_error_pct_at_first_write
+
 * Report case B from 90 % of the supply ramp
 * A current already settled when the supply crosses 90 % counts as zero.
 let settle_b_ns = (tb_band - t_ramp)*1e9

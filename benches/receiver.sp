@@ -4,6 +4,7 @@ Batrel receiver, acquisition from enable at 100 mV
 
 .param data_mv = 100
 .param s0 = 1 s1 = -1 s2 = -1 s3 = 1 s4 = -1 s5 = -1 s6 = 1 s7 = 1 s8 = 1 s9 = -1 s10 = -1
+.param pd_after = 0
 .include receiver_rig.sp
 
 .control

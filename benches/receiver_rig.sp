@@ -1,5 +1,6 @@
 * Batrel receiver rig: supplies, clock, enable, DPSK source and loads
-* The including deck sets data_mv and the phase state s0 to s10 of each symbol (+1 or -1).
+* The including deck sets data_mv, the phase state s0 to s10 of each symbol (+1 or -1),
+* and pd_after, the level of pd from 1 ns on.
 
 .include ../circuits/receiver.spice
 
@@ -15,8 +16,8 @@ vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclk clk_src clk16 50
 
-* enable at t = 0
-vpd pd_src 0 pwl(0 {vdd} 1n 0)
+* enable at t = 0, or hold power-down
+vpd pd_src 0 pwl(0 {vdd} 1n {pd_after})
 rpd pd_src pd 50
 
 * phase state, switched at each symbol edge

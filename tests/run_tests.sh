@@ -28,5 +28,11 @@ walk_pins() {
 echo "running the pin-order test through d_cosim"
 walk_pins; record walk_pins $?
 
+echo "running the power script's tests"
+python3 -m unittest tests/power/test_logic_power.py; record power_script $?
+
+echo "running the kit-cell netlist writer's tests"
+python3 -m unittest tests/netlist/test_cells_spice.py; record cells_spice $?
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
