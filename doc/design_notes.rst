@@ -63,7 +63,15 @@ Carrier phase off the zero crossings
 Comparisons in the control language
    ``let correct = (bit2 < half) + ...`` in a control section made ngspice read ``<`` and ``>`` as redirections, so the bench printed no bit count after an 8-minute run. The deck uses the operators ``lt`` and ``gt``.
 
+Power-down bench
+----------------
+
+Operating point of the logic as kit cells
+   With the 2,103 cells of the synthesised logic (21,755 MOSFETs) in the power-down deck, ngspice's default Sparse 1.3 solver was still in dynamic gmin stepping after 10 minutes, when the run ended with exit code -9. The deck now selects KLU (``.option klu``), which reached the operating point by true gmin stepping and finished the 500 ns run in 10.7 minutes. The inputs of the copied cells sit on the receiver's own nodes, and the bench prints lclk and ready to show that they stay low.
+
 Open at the corners
 -------------------
 
 The receiver reads 7 of 8 bits at ss and 6 of 8 at ff in the first whole sign-off run. At ff the 0 level reaches 106 mV against a 118.7 mV threshold. The bias ready flag rises 25 ns earlier there than at tt, which may start the first window one period earlier, so that a 0 after a 1 integrates a flipped carrier peak. This is not yet confirmed. At ss the integrator's 0 levels stay near 12 mV, but one of them was sliced as a 1, and the slicer's auto-zero search stops 5.2 mV from the threshold in its own bench. At ss the short transfer window also leaves charge on bus P for the next share (unequal pairs 16.3% off in the array bench). These misses stand in ``signoff/pending`` with their figures.
+
+The mismatch bench at 30 mV shows the same corners failing in another way. At ff every end-of-window level clears the threshold by 81 mV or more in all three seeds, yet the slicer reads 1 0 0 0 for the bits 0 0 1 1, and its auto-zero ends at trim codes 0, 8 and 10 where tt ends at 16. At ss seed 2 misses both 1s with 16 mV of margin at the integrator. The slicer's auto-zero and the timing of its decision at the corners are therefore examined first when the corners are closed.

@@ -38,13 +38,13 @@ Review of the plan
    * - DR5
      - medium
      - The first reference samples were taken while the bias started. The ready flag holds the logic in reset, auto-zero runs first, symbol 1 is left to start-up.
-     - Built. The receiver's first counted bit is a 0 after a 1 with the interferer at its peak at enable.
-     - ``receiver`` bench. Preamp current at the first sample instants in ``bias_start``: open.
+     - Built. The receiver's first counted bit is a 0 after a 1 with the interferer at its peak at enable. At tt the preamp tail is within 0.003% of its final current at the first array write, eight periods after ready.
+     - ``receiver`` bench. ``bias_start`` prints the tail at 62.5, 125 and 187.5 ns after pd falls and its error at the first array write.
    * - DR6
      - medium
      - Bus P keeps the OTA offset through every chopper reversal, which lowers the 1 level. The OTA offset is held to 3 mV (3 sigma) by area and Cp to 60 fF.
-     - Sized. Not yet simulated with mismatch.
-     - Mismatch bench and the 30-sample make target: open.
+     - Sized. With mismatch at 30 mV (three seeds) the 1 level at tt stays 83 mV or more above the threshold. At ss it falls to 98 to 146 mV against 104 to 109 mV, so the corner misses the row (pending).
+     - ``mismatch`` bench (row weak_input_mismatch). The 30-sample make target: open.
    * - DR7
      - medium
      - The OTA loop was checked only while integrating. ``ota_loop`` reports the least margin of the integrate, hold and reset states.
@@ -59,12 +59,12 @@ Review of the plan
      - low
      - The budget overstated the 1 level, understated the OTA offset in the 0 level, and let the sign comparator's kickback return to bus P. The comparator's gates are reset to vcm in ph1.
      - Built in the comparator.
-     - ``cmp_trim``; level printouts of the ``receiver`` bench. Mismatch levels: open.
+     - ``cmp_trim``, and the level printouts of the ``receiver`` and ``mismatch`` benches.
    * - DR10
      - low
      - The logic draws about 200 uA, not 100 uA.
-     - Budget corrected. Not measured.
-     - ``power`` bench: open.
+     - Measured at tt: the logic draws 0.274 mW (152 uA) from its synthesised netlist and gate-level activity, and the whole receiver 1.26 mW against 3.4 mW.
+     - ``power`` bench (row active_power).
    * - DR11
      - low
      - The preamp's phase at 20 MHz moves about 15 degrees over corners, so one carrier phase does not put samples on zero crossings everywhere.
@@ -101,8 +101,8 @@ Review of the first landing
    * - R4
      - medium
      - Power-down current was never measured.
-     - Open.
-     - ``powerdown`` bench: open.
+     - Measured at tt and 70 C: 1.39 uA against 2 uA, of which the logic as kit cells draws 0.026 uA. The receiver's 1.36 uA is not yet divided among its blocks.
+     - ``powerdown`` bench (row powerdown_current). The share of each analog block: open.
    * - R5
      - high
      - The logic's own sampled-signal bench failed to lock for some edge positions and made bit errors with PRBS data.
@@ -149,8 +149,8 @@ Second review of the plan
    * - 1
      - high
      - With data in pairs (0011), an isolated bit change gives count differences that add to 16 for every phase, so a signed or linear score is flat and the search never locks. The logic now accumulates a quarter of the squared count difference, which peaks where the window edge sits on the symbol edge.
-     - Squared score built. Not run on 0011 data before and after lock.
-     - Model and logic bench with 0011 and longer runs: open.
+     - Squared score built. On the sampled-signal bench with the carrier at 0 degrees, 0011 data locks from all 16 edge positions in 7 to 13 symbols, and makes no bit error after lock over 60 symbols. Alternating data still fails to lock from 3 edge positions (R5).
+     - ``make search``. The model's runs at 22.5 and 45 degrees and the logic bench's 0011 checks: open.
    * - 2
      - medium
      - On a 1 ms supply ramp, ready rises near 1.1 to 1.2 V and the slicer's single auto-zero keeps a trim taken at too low a supply.

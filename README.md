@@ -40,9 +40,31 @@ The figures come from the whole sign-off run `signoff run signoff/batrel.toml` o
 | bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.4 | 75.7 | 46.7 | met on the schematic |
 | test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | met on the schematic |
 
+The rows below were added after that run. Their figures come from `signoff sim signoff/batrel.toml BENCH --corner C`, one bench at one corner, on the schematic at commit "Add the mismatch, power and powerdown benches and a planted cascode-width fault".
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4 (seed 3 not run) | 4, 2, 2 | 1, 1, 1 | missed at ss and ff, pending |
+| active_power, receiver running from 1 to 3 us after enable (mW) | at most 3.4 | 1.26 | | | met on the schematic |
+| powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 1.39 | | | met on the schematic |
+
+The mismatch bench sends the bits 0 0 1 1 after a 1, so the four bits hold every transition, and prints the integrator's level where the slicer stops tracking it.
+
+| Mismatch run | tt seed 1 | tt seed 2 | ss seed 1 | ss seed 2 | ss seed 3 | ff seed 1 | ff seed 2 | ff seed 3 |
+|---|---|---|---|---|---|---|---|---|
+| lowest 1 level (mV) | 196.5 | 213.3 | 146.2 | 124.9 | 98.3 | 218.7 | 204.9 | 198.2 |
+| highest 0 level (mV) | 36.0 | -7.1 | 3.0 | -4.8 | -4.0 | 32.8 | 20.1 | 17.8 |
+| threshold (mV) | 112.7 | 115.3 | 106.4 | 108.8 | 104.2 | 119.0 | 121.6 | 116.5 |
+| slicer trim code after auto-zero | 16 | 16 | 3 | 5 | 3 | 0 | 8 | 10 |
+| correct bits of 4 | 4 | 4 | 4 | 2 | 2 | 1 | 1 | 1 |
+
+At ff every level clears the threshold by 81 mV or more and the slicer still reads 1 0 0 0 for 0 0 1 1, and at ss seed 2 misses both 1s with 16 mV of margin. The levels are sound there and the slicing is not, so the slicer's auto-zero and its decision timing at the corners are the first suspects. The trim codes far from tt's point the same way.
+
+The active power is 0.987 mW from the receiver on transistors (549 uA, the logic's output drivers included) and 0.274 mW from the logic. The logic's share is OpenSTA's report_power on the synthesised sky130_fd_sc_hd netlist (2,103 cells, tt Liberty at 25 C) with the switching activity of a 3 us gate-level run in Icarus, in which the logic drives the sampled-signal channel model. The power-down current is 1.362 uA from the receiver and 0.026 uA from a copy of the logic as kit cells (21,755 MOSFETs) that sits on the receiver's own logic input nodes with a supply of its own. How the receiver's 1.36 uA divides among its blocks is not measured yet.
+
 The receiver bench also prints the integrator's level at the end of each window, where the slicer stops tracking it. In the same run at tt the lowest 1 level was 722 mV, the highest 0 level 14.4 mV and the threshold (th_p - th_n) 112.5 mV, and the bias ready flag rose 83 ns after pd fell. At ss the 1 level falls to 347 mV and one 0 (12.5 mV at the integrator) was still sliced as a 1. At ff the 0 level rises to 106 mV against a 118.7 mV threshold and two 0s read as 1s. Both misses are listed in `signoff/pending` with what is known of their cause.
 
-The block benches print their own figures, judged by rows of the project's own in the same run.
+The block benches print their own figures, judged by rows of the project's own in the same whole sign-off run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -59,7 +81,7 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 
 ## Running it
 
-You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, make, g++), the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic and the pin-order test library with
+You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA as `sta`, make, g++, python3), the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic, the pin-order test library and the logic's sky130_fd_sc_hd netlist (Verilog for power, kit-cell SPICE for the power-down bench) with
 
     make all
 
@@ -67,7 +89,9 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
     make check
 
-`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make search` runs the logic's edge search on a sampled-signal channel in Icarus.
+`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make search` runs the logic's edge search on a sampled-signal channel in Icarus from all 16 edge positions with alternating, PRBS7 and 0011 data, and writes `build/search/summary.txt`.
+
+The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, and check the power script's readers and the kit-cell netlist writer against known inputs and garbled ones. The sign-off run also plants a fault, `tests/faults/cascode_width.patch`, in a copy of the project: the integrator's PMOS cascodes typed as w=400 for w=40. The row ota_phase_margin must then fail at every corner, and in a run on this machine the phase margin fell from 64.4 to 42.0 degrees at tt.
 
 ## Benches and CPU time
 
@@ -79,12 +103,15 @@ CPU times are user time of `signoff sim signoff/batrel.toml BENCH --corner tt`, 
 | array | bias, clock generator, preamp and array with timed selects, sign comparator and chopper on bus P, 2.56 us | tt ss ff | 4.1 to 5.2 min |
 | ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 14.3 s (with the 0 and 70 C runs) |
 | cmfb | integrator alone from enable, 2 us | tt ss ff | 7.5 s |
-| bias_start | bias from pd release, from a 1 us supply ramp, and from a forced zero-current state | tt ss ff | 3.7 s |
+| bias_start | bias from pd release, from a 1 us supply ramp, and from a forced zero-current state, with the preamp tail at the first array write | tt ss ff | 3.7 s |
 | mux | test mux on-resistance sweep | ss | 1.6 s |
 | cmp_trim | comparator flip point at trim codes 0, 15, 16 and 31, decision time, current | tt ss ff | 8.9 s |
 | slicer | slicer flip point against the threshold taps, before and after a trim search | tt ss ff | 9.8 s |
+| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds | tt ss ff | 6.0 to 6.3 min a seed (6.4 to 6.8 at ss and ff) |
+| power | whole receiver from enable, 3 us, 100 mV data, then the logic's gate-level activity run and OpenSTA | tt | 2.7 min |
+| powerdown | whole receiver with pd high at 70 C and the logic as kit cells, 500 ns | tt at 70 C | 10.7 min, most of it in the operating point |
 
-A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). CI, from a fresh clone with an empty HOME, took 12.4 minutes of wall time and 53 CPU minutes on 8 cores, nearly all of it in the whole sign-off run, so a 2-core machine needs about 27 minutes.
+A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). CI, from a fresh clone with an empty HOME, took 12.4 minutes of wall time and 53 CPU minutes on 8 cores, nearly all of it in the whole sign-off run, so a 2-core machine needs about 27 minutes. That run predates the mismatch, power and powerdown benches, whose single-corner runs above add about 72 CPU minutes (nine mismatch seeds at about 6.5 minutes, power and powerdown), so the whole sign-off run is now estimated at about 125 CPU minutes, within the 150 that a 2-core CI machine allows in its 120 minutes.
 
 The receiver runs at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit. A tight run of the same receiver bench at `.tran 0.1n` with ngspice's defaults was compared with it on the circuits of commit "Hold plate B with a gate-pair clamp and add the array bench", at tt, on every end-of-window integrator level:
 
