@@ -1,4 +1,4 @@
-"""Batrel logic power from the synthesised netlist, added to the analog power of the deck."""
+"""Batrel logic power"""
 
 import os
 import re
@@ -21,6 +21,14 @@ def figure(text, name):
     return float(found[-1])
 
 
+def annotated_pins(report):
+    """Pins that read_vcd annotated; none means that the activity was not read."""
+    found = re.findall(r"(?m)^Annotated (\d+) pin activities", report)
+    if len(found) != 1 or int(found[0]) == 0:
+        raise ValueError("read_vcd annotated no pin activity")
+    return int(found[0])
+
+
 def total_watts(report):
     """Total power from OpenSTA's report_power, in watts."""
     found = re.findall(rf"(?m)^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\b", report)
@@ -34,7 +42,7 @@ def total_watts(report):
 
 def run(command, folder, log):
     print("running", " ".join(str(part) for part in command[:2]), flush=True)
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"{command[0]} failed, see {log}")
@@ -66,7 +74,9 @@ def logic_watts(root, folder, corner):
         "read_vcd -scope tb_activity/dut activity.vcd",
         "report_power",
         ""]))
-    return total_watts(run(["sta", "-no_init", "-exit", str(script)], folder, "sta.log"))
+    report = run(["sta", "-no_init", "-exit", str(script)], folder, "sta.log")
+    print(f"annotated_pins = {annotated_pins(report)}")
+    return total_watts(report)
 
 
 def main():
@@ -81,6 +91,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"logic power: {error}", file=sys.stderr)
         sys.exit(1)

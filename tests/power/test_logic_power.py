@@ -55,6 +55,19 @@ class TotalWatts(unittest.TestCase):
             logic_power.total_watts(REPORT + REPORT)
 
 
+class Annotation(unittest.TestCase):
+    def test_reads_the_count(self):
+        self.assertEqual(logic_power.annotated_pins("Annotated 7576 pin activities.\n"), 7576)
+
+    def test_zero_fails(self):
+        with self.assertRaises(ValueError):
+            logic_power.annotated_pins("Annotated 0 pin activities.\n")
+
+    def test_missing_fails(self):
+        with self.assertRaises(ValueError):
+            logic_power.annotated_pins(REPORT)
+
+
 class Liberty(unittest.TestCase):
     def test_unknown_corner_fails(self):
         with self.assertRaises(KeyError):
