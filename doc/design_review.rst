@@ -33,7 +33,7 @@ Review of the plan
    * - DR4
      - high
      - The plan's CPU estimate assumed a quarter of the real time points. A 1 us slice is timed first, and long runs become make targets.
-     - A 1 us slice of the receiver at tt took 58.6 CPU s. CI took 12.4 minutes of wall time and 53 CPU minutes.
+     - A 1 us slice of the receiver at tt took 58.6 CPU s. CI with the mismatch, power and powerdown benches took 18.0 minutes of wall time and 110 CPU minutes.
      - README, receiver slice at tt.
    * - DR5
      - medium

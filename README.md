@@ -40,23 +40,23 @@ The figures come from the whole sign-off run `signoff run signoff/batrel.toml` o
 | bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.4 | 75.7 | 46.7 | met on the schematic |
 | test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | met on the schematic |
 
-The rows below were added after that run. Their figures come from `signoff sim signoff/batrel.toml BENCH --corner C`, one bench at one corner, on the schematic at commit "Add the mismatch, power and powerdown benches and a planted cascode-width fault".
+The rows below were added after that run. Their figures come from the whole sign-off run in CI (`bash .ci/run` in a fresh clone with an empty HOME, at commit "Fail the logic power when read_vcd annotates no activity, and drop the script's time-out"), on the schematic. The same figures came from `signoff sim signoff/batrel.toml BENCH --corner C`, one bench at one corner, at the commit before it.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4 (seed 3 not run) | 4, 2, 2 | 1, 1, 1 | missed at ss and ff, pending |
+| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4, 4 | 4, 2, 2 | 1, 1, 1 | missed at ss and ff, pending |
 | active_power, receiver running from 1 to 3 us after enable (mW) | at most 3.4 | 1.26 | | | met on the schematic |
 | powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 1.39 | | | met on the schematic |
 
 The mismatch bench sends the bits 0 0 1 1 after a 1, so the four bits hold every transition, and prints the integrator's level where the slicer stops tracking it.
 
-| Mismatch run | tt seed 1 | tt seed 2 | ss seed 1 | ss seed 2 | ss seed 3 | ff seed 1 | ff seed 2 | ff seed 3 |
-|---|---|---|---|---|---|---|---|---|
-| lowest 1 level (mV) | 196.5 | 213.3 | 146.2 | 124.9 | 98.3 | 218.7 | 204.9 | 198.2 |
-| highest 0 level (mV) | 36.0 | -7.1 | 3.0 | -4.8 | -4.0 | 32.8 | 20.1 | 17.8 |
-| threshold (mV) | 112.7 | 115.3 | 106.4 | 108.8 | 104.2 | 119.0 | 121.6 | 116.5 |
-| slicer trim code after auto-zero | 16 | 16 | 3 | 5 | 3 | 0 | 8 | 10 |
-| correct bits of 4 | 4 | 4 | 4 | 2 | 2 | 1 | 1 | 1 |
+| Mismatch run | tt seed 1 | tt seed 2 | tt seed 3 | ss seed 1 | ss seed 2 | ss seed 3 | ff seed 1 | ff seed 2 | ff seed 3 |
+|---|---|---|---|---|---|---|---|---|---|
+| lowest 1 level (mV) | 196.5 | 213.3 | 206.4 | 146.2 | 124.9 | 98.3 | 218.7 | 204.9 | 198.2 |
+| highest 0 level (mV) | 36.0 | -7.1 | -11.1 | 3.0 | -4.8 | -4.0 | 32.8 | 20.1 | 17.8 |
+| threshold (mV) | 112.7 | 115.3 | 110.3 | 106.4 | 108.8 | 104.2 | 119.0 | 121.6 | 116.5 |
+| slicer trim code after auto-zero | 16 | 16 | 16 | 3 | 5 | 3 | 0 | 8 | 10 |
+| correct bits of 4 | 4 | 4 | 4 | 4 | 2 | 2 | 1 | 1 | 1 |
 
 At ff every level clears the threshold by 81 mV or more and the slicer still reads 1 0 0 0 for 0 0 1 1, and at ss seed 2 misses both 1s with 16 mV of margin. The levels are sound there and the slicing is not, so the slicer's auto-zero and its decision timing at the corners are the first suspects. The trim codes far from tt's point the same way.
 
@@ -95,7 +95,7 @@ The project's own tests (`make test`) check every logic pin through d_cosim with
 
 ## Benches and CPU time
 
-CPU times are user time of `signoff sim signoff/batrel.toml BENCH --corner tt`, one ngspice thread a run, on this project's 8-core machine.
+CPU times are user time of `signoff sim signoff/batrel.toml BENCH --corner tt`, one ngspice thread a run, on this project's 8-core machine. The mismatch, power and powerdown times are the wall times of their single-thread runs, which match their CPU time within the load of the machine.
 
 | Bench | What it runs | Corners | CPU time at tt |
 |---|---|---|---|
@@ -111,7 +111,7 @@ CPU times are user time of `signoff sim signoff/batrel.toml BENCH --corner tt`, 
 | power | whole receiver from enable, 3 us, 100 mV data, then the logic's gate-level activity run and OpenSTA | tt | 2.7 min |
 | powerdown | whole receiver with pd high at 70 C and the logic as kit cells, 500 ns | tt at 70 C | 10.7 min, most of it in the operating point |
 
-A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). CI, from a fresh clone with an empty HOME, took 12.4 minutes of wall time and 53 CPU minutes on 8 cores, nearly all of it in the whole sign-off run, so a 2-core machine needs about 27 minutes. That run predates the mismatch, power and powerdown benches, whose single-corner runs above add about 72 CPU minutes (nine mismatch seeds at about 6.5 minutes, power and powerdown), so the whole sign-off run is now estimated at about 125 CPU minutes, within the 150 that a 2-core CI machine allows in its 120 minutes.
+A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). CI, from a fresh clone with an empty HOME, took 18.0 minutes of wall time and 110 CPU minutes (user time) on 8 cores, nearly all of it in the whole sign-off run, so a 2-core machine needs about 55 minutes. The longest single runs are the receiver at each corner (about 10 minutes each in that run), the powerdown bench and the mismatch seeds (5.5 to 7.4 minutes each).
 
 The receiver runs at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit. A tight run of the same receiver bench at `.tran 0.1n` with ngspice's defaults was compared with it on the circuits of commit "Hold plate B with a gate-pair clamp and add the array bench", at tt, on every end-of-window integrator level:
 
