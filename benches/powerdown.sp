@@ -34,10 +34,14 @@ echo "analog_ua = $&analog_ua"
 echo "logic_ua = $&logic_ua"
 echo "pd_ua = $&pd_ua"
 
-* check that the logic's inputs sit at their power-down levels
+* print the highest level of each logic input in power-down
 meas tran lclk_max max v(xrx.lclk) from=250n to=500n
 meas tran ready_max max v(xrx.ready) from=250n to=500n
+meas tran sign_max max v(xrx.sign) from=250n to=500n
+meas tran slice_max max v(xrx.slice) from=250n to=500n
 echo "lclk_max_v = $&lclk_max"
 echo "ready_max_v = $&ready_max"
+echo "sign_max_v = $&sign_max"
+echo "slice_max_v = $&slice_max"
 .endc
 .end

@@ -67,7 +67,7 @@ Power-down bench
 ----------------
 
 Operating point of the logic as kit cells
-   With the 2,103 cells of the synthesised logic (21,755 MOSFETs) in the power-down deck, ngspice's default Sparse 1.3 solver was still in dynamic gmin stepping after 10 minutes, when the run ended with exit code -9. The deck now selects KLU (``.option klu``), which reached the operating point by true gmin stepping and finished the 500 ns run in 10.7 minutes. The inputs of the copied cells sit on the receiver's own nodes, and the bench prints lclk and ready to show that they stay low.
+   With the 2,103 cells of the synthesised logic (21,755 MOSFETs) in the power-down deck, ngspice's default Sparse 1.3 solver was still in dynamic gmin stepping after 10 minutes, when the run ended with exit code -9. The deck now selects KLU (``.option klu``), which reached the operating point by true gmin stepping and finished the 500 ns run in 10.7 minutes. The inputs of the copied cells sit on the receiver's own nodes, and the bench prints their highest levels in power-down. lclk and ready stay low, and the sign and slicer outputs stay at the supply, so every input is static.
 
 Open at the corners
 -------------------
