@@ -4,10 +4,14 @@
 
 .include ../circuits/receiver.spice
 
-* carrier phase for samples on zero crossings
-* Set so that the compared samples of a flipped symbol alternate between zero and a peak on bus P
-* in a 2.1 us receiver run at tt. The same value stands at ss and ff, where it is not measured yet.
-.param carrier_deg = -34
+* carrier phase for samples on zero crossings, ss, ff and tt
+* The tt value puts the compared samples of a flipped symbol on zero and a peak of bus P in turn in
+* a 2.1 us receiver run. ss and ff shift it by the preamp's phase at 20 MHz and the ph1e fall, each
+* from bench preamp_ac at that corner on the schematic (ss -20.4 deg and 32.03 ns, tt -13.0 deg and
+* 31.84 ns, ff -4.3 deg and 31.72 ns). A 2.1 us run at ss with -28 still read the zero samples at
+* -45, 47 and -48 mV between peaks of 225 to 244 mV, about 10 degrees off the crossings, so this
+* shift misses part of the lag at ss. ff has no such run yet.
+.param carrier_deg = {vdd < 1.75 ? -28 : (vdd > 1.85 ? -42 : -34)}
 .param interferer_gain = 3.98
 
 vdd vdd 0 {vdd}
