@@ -1,8 +1,8 @@
 Batrel bias start-up
 
-* Case A: power-down released at 100 ns on a steady supply
+* Case A: power-down released at 100 ns on a steady supply, and kept low
 va vdd_a 0 {vdd}
-vpd_a pd_src_a 0 pulse({vdd} 0 100n 1n 1n 10u 20u)
+vpd_a pd_src_a 0 pulse({vdd} 0 100n 1n 1n 10m 20m)
 rpd_a pd_src_a pd_a 50
 xa vdd_a 0 pd_a nbias_a pbias_a ready_a vcm_a thp_a thn_a bias
 
@@ -16,6 +16,12 @@ vc vdd_c 0 {vdd}
 rpd_c pd_c 0 50
 xc vdd_c 0 pd_c nbias_c pbias_c ready_c vcm_c thp_c thn_c bias
 .ic v(nbias_c)=0 v(pbias_c)={vdd} v(xc.ncore)=0 v(xc.pcore)={vdd}
+
+* Case D: supply ramps in 1 ms with power-down held low
+* The ramp starts at 2 us, so the supply stays at zero through the run of cases A to C.
+vd vdd_d 0 pwl(0 0 2u 0 1.002m {vdd})
+rpd_d pd_d 0 50
+xd vdd_d 0 pd_d nbias_d pbias_d ready_d vcm_d thp_d thn_d bias
 
 * Load each case like the receiver
 vdrain drain 0 0.6
@@ -39,9 +45,11 @@ cready ready 0 15f
 xla vdd_a nbias_a pbias_a ready_a vcm_a thp_a thn_a drain load
 xlb vdd_b nbias_b pbias_b ready_b vcm_b thp_b thn_b drain load
 xlc vdd_c nbias_c pbias_c ready_c vcm_c thp_c thn_c drain load
+xld vdd_d nbias_d pbias_d ready_d vcm_d thp_d thn_d drain load
 
 .control
 save v(vdd_a) v(pd_a) v(ready_a) v(vdd_b) i(v.xla.vtail) i(v.xlb.vtail) i(v.xlc.vtail) i(v.xla.vpload) i(v.xlb.vpload) i(v.xlc.vpload) v(vcm_a) v(thp_a) v(thn_a)
+save v(vdd_d) v(ready_d) i(v.xld.vtail)
 echo "bias_start: running 2 us transient for cases A, B and C"
 tran 0.2n 2u 0 0.5n
 
@@ -119,6 +127,11 @@ print settle_b_ns
 * Report case C from the release of the forced state
 let settle_c_ns = tc_band*1e9
 print settle_c_ns
+meas tran tail_c_1ns find i(v.xlc.vtail) at=1n
+meas tran tail_c_5ns find i(v.xlc.vtail) at=5n
+let tail_c_ua_at_1ns = tail_c_1ns*1e6
+let tail_c_ua_at_5ns = tail_c_5ns*1e6
+print tail_c_ua_at_1ns tail_c_ua_at_5ns
 
 * Report the worst case
 let settle_ns = settle_a_ns
@@ -134,6 +147,27 @@ print settle_ns
 meas tran vcm_end find v(vcm_a) at=1.99u
 meas tran thp_end find v(thp_a) at=1.99u
 meas tran thn_end find v(thn_a) at=1.99u
+
+* Run case D on its own, with cases A to C settled
+* The step is free to grow to 2 us while nothing moves. With a 0.2 us limit the
+* supply at ready moved by 0.5 mV and the tail error there by 0.15 points at ss.
+echo "bias_start: running 1.022 ms transient for case D"
+tran 1u 1.022m 0 2u
+
+* Find where ready rises against half the supply
+* The last rise counts, because the logic leaves reset only after it.
+let ready_margin = v(ready_d) - 0.5*v(vdd_d)
+meas tran t_ready_d when ready_margin=0 rise=last
+meas tran ramp_ready_v find v(vdd_d) at=t_ready_d
+
+* Compare the tail with its value after the hold
+meas tran tail_d_ready find i(v.xld.vtail) at=t_ready_d
+meas tran tail_d_top find i(v.xld.vtail) at=1.002m
+meas tran tail_d_end find i(v.xld.vtail) at=1.02m
+let ramp_tail_error_pct_at_ready = 100*(tail_d_ready/tail_d_end - 1)
+let ramp_tail_error_pct_at_end = 100*(tail_d_top/tail_d_end - 1)
+print ramp_tail_error_pct_at_ready ramp_tail_error_pct_at_end
+rusage totalcputime
 .endc
 
 .end
