@@ -41,6 +41,7 @@ xslice vdd 0 int_p int_n th_p th_n vcm ph1 ph1e ph2 strobe 0 0 0 0 0 0 0 0 slice
 .control
 rusage cputime
 save v(vdd) v(clk16) v(ph1) v(ph1e) v(ph2) v(pre_p) v(pre_n)
+save v(xarray.xu18.a_p) v(xarray.xu18.b_p) v(xarray.xu18.a_n) v(xarray.xu18.b_n)
 
 * time the ph1e fall in the first period
 * The transient starts from the operating point with clk16 low, and the first period's ph1e fall
@@ -84,6 +85,12 @@ let peak_at = 1e9
 let low_corner = 1e9
 meas ac gain_20 find gain_db at=20e6
 meas ac phase_20 find phase_deg at=20e6
+
+* take the phase across compare unit 18's capacitors, plate A minus plate B
+let held = (v(xarray.xu18.a_p) - v(xarray.xu18.b_p)) - (v(xarray.xu18.a_n) - v(xarray.xu18.b_n))
+let held_deg = 180/pi*cph(held)
+let held_20 = 1e9
+meas ac held_20 find held_deg at=20e6
 meas ac gain_1 find gain_db at=1e6
 meas ac peak max gain_db
 meas ac peak_at max_at gain_db
@@ -94,7 +101,7 @@ meas ac low_corner when gain_db=$&corner_level rise=1
 if $ph1_ok eq 0
   echo "preamp_ac: the operating point is not ph1, no AC figures printed"
 else
-  if gain_20 gt 1e8 | phase_20 gt 1e8 | gain_1 gt 1e8 | peak gt 1e8 | low_corner gt 1e8
+  if gain_20 gt 1e8 | phase_20 gt 1e8 | gain_1 gt 1e8 | peak gt 1e8 | low_corner gt 1e8 | held_20 gt 1e8
     echo "preamp_ac: an AC measure failed, no AC figures printed"
   else
     let peak_mhz = peak_at/1e6
@@ -103,6 +110,7 @@ else
     let rejection = gain_20 - gain_1
     echo "gain_20mhz_db = $&gain_20"
     echo "phase_20mhz_deg = $&phase_20"
+    echo "sampled_phase_20mhz_deg = $&held_20"
     echo "highpass_corner_mhz = $&corner_mhz"
     echo "rejection_1mhz_db = $&rejection"
   end

@@ -5,13 +5,16 @@
 .include ../circuits/receiver.spice
 
 * carrier phase for samples on zero crossings, ss, ff and tt
-* The tt value puts the compared samples of a flipped symbol on zero and a peak of bus P in turn in
-* a 2.1 us receiver run. ss and ff shift it by the preamp's phase at 20 MHz and the ph1e fall, each
-* from bench preamp_ac at that corner on the schematic (ss -20.4 deg and 32.03 ns, tt -13.0 deg and
-* 31.84 ns, ff -4.3 deg and 31.72 ns). A 2.1 us run at ss with -28 still read the zero samples at
-* -45, 47 and -48 mV between peaks of 225 to 244 mV, about 10 degrees off the crossings, so this
-* shift misses part of the lag at ss. ff has no such run yet.
-.param carrier_deg = {vdd < 1.75 ? -28 : (vdd > 1.85 ? -42 : -34)}
+* Each value is fitted from the ratio of the zero to the peak samples of bus P in a flipped symbol,
+* in 2.1 us runs of this rig on the schematic at data_mv = 100. Check runs final2_ss, final2_tt and
+* final_ff read those zero samples at 6.9, 1.3 and 3.2 mV (ss), 8.1, -7.7 and 8.6 mV (tt) and -1.0,
+* -1.2 and -0.9 mV (ff) against peaks of 221 to 258 mV, so ss and ff sit within 0.5 deg of the
+* crossings and tt 1.8 deg past them. Against the tt crossing, ss needs 18.4 deg more and ff 9.2 deg
+* less. Bench preamp_ac's sampled_phase_20mhz_deg gives 13.1 and 10.7 deg of that, and the ph1e
+* fall in these runs (32.06, 31.89 and 31.59 ns) takes back 1.3 and adds 2.1, which leaves 6.6 deg
+* at ss and 0.6 at ff. At ss the data and interferer swing slows the unit's sampling switches beyond
+* their small-signal lag, which an AC figure cannot show.
+.param carrier_deg = {vdd < 1.75 ? -17 : (vdd > 1.85 ? -45 : -34)}
 .param interferer_gain = 3.98
 
 vdd vdd 0 {vdd}
