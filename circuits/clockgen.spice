@@ -51,42 +51,58 @@ mo2p ph2 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 mb2n ph2b ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mb2p ph2b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* quarter-period delay, current-starved so it follows the bias
-* 10 uA into 80 fF gives about 7 ns a stage
-md1s d1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-md1p s1 gclk d1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-md1n s1 gclk d1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-md1c d1n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-ms1n s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-ms1p s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-md2s d2p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-md2p s2 s1b d2p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-md2n s2 s1b d2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-md2c d2n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-ms2n clkd s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-ms2p clkd s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* delay gclk for the logic clock
+* Six long-channel inverters set lclk's fall 4 ns or more after the strobe at every corner, so that
+* the selects the logic moves on that edge never switch during a decision. The bias-starved delay
+* that stood here moved 2.8 to 1 between ss and ff and let lclk fall on the strobe at tt and ff.
+* nbias and pbias stay on the port list but no longer bias anything here.
+mq1n q1 gclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+mq1p q1 gclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.7 ad=0.244 as=0.244 pd=2.26 ps=2.26
+mq2n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+mq2p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.7 ad=0.244 as=0.244 pd=2.26 ps=2.26
+mq3n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+mq3p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.7 ad=0.244 as=0.244 pd=2.26 ps=2.26
+mq4n q4 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+mq4p q4 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.7 ad=0.244 as=0.244 pd=2.26 ps=2.26
+mq5n q5 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+mq5p q5 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.7 ad=0.244 as=0.244 pd=2.26 ps=2.26
+mq6n clkd q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+mq6p clkd q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.7 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* logic clock and a later copy for the strobe
+* logic clock
 ml1n l1 clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 ml1p l1 clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 ml2n lclk l1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 ml2p lclk l1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-ml3n l3 lclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-ml3p l3 lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* comparator timing from the ph2 edge
+* A bias-starved quarter-period delay put the strobe 7.6 ns into ph2 at ff but 19 ns at ss, which
+* left the chopper 9 ns to move the pair onto Cf. Five long-channel inverters vary only 1.4 to 1
+* between ss and ff instead.
+msd1n sd1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+msd1p sd1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+msd2n sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+msd2p sd2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+msd3n sd3 sd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+msd3p sd3 sd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+msd4n sd4 sd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+msd4p sd4 sd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+msd5n sdly sd4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+msd5p sdly sd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+ml3n l3 sdly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+ml3p l3 sdly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 ml4n late l3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 ml4p late l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* comparator sampling in the first half of ph2
+* comparator sampling in the first part of ph2
 msa1 sa ph2 sa1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-msa2 sa1 clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+msa2 sa1 sdly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 msa3 sa ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-msa4 sa clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+msa4 sa sdly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 msbn samp2 sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 msbp samp2 sa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* strobe in the second half of ph2, after the input switches open
+* strobe from just after the input switches open to the end of ph2
 mst1 strobe ph2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mst2 strobe late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mst3 st1 ph2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
