@@ -10,6 +10,7 @@ module batrel_logic #(
     parameter int LOCK_CHANGES = 3,     // bit changes seen at the window phase before lock
     parameter int STEP_CHANGES = 4,     // bit changes between tracking steps
     parameter int STEP_MARGIN = 8,      // neighbour score over the window phase to step
+    parameter int TRIM_SLOT = 7,        // window slot of the slicer's trim check in each symbol
     parameter bit AZ_CLEAR_ON = 1'b1    // slicer output that clears a trial trim bit
 ) (
     input  logic        lclk,           // logic clock, mid-phase
@@ -41,6 +42,7 @@ module batrel_logic #(
     typedef enum logic [1:0] {IDLE, AUTOZERO, RUN} state_t;
     state_t state;
     logic [2:0] az_bit;
+    logic       check_seen, check_last; // last trim check while running
 
     // period counters
     logic [4:0] unit;                   // keep unit of this period, 0 to 17
@@ -139,6 +141,8 @@ module batrel_logic #(
         if (rst_async) begin
             state <= IDLE;
             az_bit <= 3'd4;
+            check_seen <= 1'b0;
+            check_last <= 1'b0;
             trim <= 5'b10000;
             az <= 1'b0;
             unit <= '0;
@@ -198,6 +202,24 @@ module batrel_logic #(
                     integ <= (slot_next >= 4'd1) && (slot_next <= 4'd14) && (valid_count >= 6'd16) && !phase_moved;
                     slc <= (slot_next == 4'd15) && trk;
                     phase_moved <= 1'b0;
+
+                    // check the slicer trim once a symbol, in a ph2 that neither tracks nor slices
+                    // The trim steps by one code after two checks that agree. It then follows a
+                    // supply that was still rising at the first search, and at its flip point it
+                    // moves between two neighbouring codes, one step every two symbols.
+                    az <= (slot_next == 4'(TRIM_SLOT));
+                    if (az) begin
+                        check_seen <= 1'b1;
+                        check_last <= slice_in;
+                        if (check_seen && slice_in == check_last) begin
+                            check_seen <= 1'b0;
+                            if (slice_in == AZ_CLEAR_ON) begin
+                                if (trim != 5'd0) trim <= trim - 5'd1;
+                            end else if (trim != 5'd31) begin
+                                trim <= trim + 5'd1;
+                            end
+                        end
+                    end
 
                     // a new sign for every compared sample
                     if (valid_count >= 6'd17) begin
