@@ -50,6 +50,10 @@ mclp_n b_n clampb vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * at 0 V while bus P moves, 0.8 V below both ends, so holding leakage is negligible.
 mtr_p b_p share bus_p vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; shares within 12 ns, 0.5 fF on bus P
 mtr_n b_n share bus_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The nfet measured 690 kOhm with both ends 125 mV above vcm at ss and 0 C, so the rising side of
+* bus P crept for 20 ns. A minimum low-threshold pfet beside it gives 35 kOhm there.
+mtrp_p b_p sharb bus_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.3 fF more on bus P
+mtrp_n b_n sharb bus_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * sampling capacitors, 50 fF, plate B on the top plate
 xcs_p b_p a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
