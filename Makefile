@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # build the SystemVerilog prerequisites into a d_cosim library beside the target
 define verilate
-rm -rf $(@D) && mkdir -p $(@D)
+rm -rf $(@D)/batrel_pins_obj_dir $@ && mkdir -p $(@D)
 cat $(filter %.sv,$^) > $(@D)/batrel_pins.v
 cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pins.v > vlnggen.log 2>&1 \
 	|| { tail -20 vlnggen.log; exit 1; }

@@ -9,6 +9,11 @@ Batrel sampling array, equal and unequal pairs
 .param write_at = 50n
 .param read_at = 19n
 
+* share scale 2 Cs / (2 Cs + Cp) at ss, tt and ff, from bench bus_cap on the schematic
+* (runs buscap_ss, buscap_tt and buscap_ff: Cs 61.3, 53.0 and 45.5 fF, bus P 55.8, 53.7 and 51.7 fF a side)
+.param share_scale = {vdd < 1.75 ? 0.658 : (vdd > 1.85 ? 0.604 : 0.632)}
+vscale scale_level 0 {share_scale}
+
 vdd vdd 0 {vdd}
 
 * clock through 50 Ohm, power-down held low
@@ -125,18 +130,26 @@ xarray vdd 0 pre_p pre_n bus_p bus_n vcm ph1 ph1e ph2
 + wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 rn16 rn17 rn18 rn19 sc_array
 
-* bus P load: sign comparator and chopper
-* The chopper empties bus P into the integrator inputs after every decision, and the
-* integrator's virtual ground is taken as vcm.
+* bus P load: sign comparator, chopper and integrator
 xsign vdd 0 bus_p bus_n vcm samp2 ph1 strobe 0 0 0 0 vdd sign signb dp dn cmp
 csign sign 0 5f
 csignb signb 0 5f
 vinteg integ_src 0 {vdd}
 rinteg integ_src integ 50
-xchop vdd 0 bus_p bus_n vcm vcm vcm dp dn integ chopper
+xchop vdd 0 bus_p bus_n sum_p sum_n vcm dp dn integ chopper
 
-.tran 0.1n 2.56u
-.save v(vdd) v(vcm) v(bus_p) v(bus_n) v(samp2) v(ph1e)
+* integrator behind the chopper, held in reset until the unequal pairs
+* The reset opens in the middle of ph1 before pair 31, so the nine unequal steps stay inside its swing.
+virst irst_src 0 pwl(0 0 {32*period+16n} 0 {32*period+17n} {vdd})
+rirst irst_src irst_n 50
+xdirst vdd 0 irst_n irst driver
+xdirstb vdd 0 irst irstb driver
+xint vdd 0 sum_p sum_n int_p int_n vcm nbias pbias irst irstb ph1 ph1b ph2 ph2b integrator
+cint_p int_p 0 60f
+cint_n int_n 0 60f
+
+.tran 0.1n 2.6u
+.save v(vdd) v(vcm) v(bus_p) v(bus_n) v(samp2) v(ph1e) v(ph2) v(strobe) v(scale_level)
 + v(xarray.xu18.a_p) v(xarray.xu18.a_n) v(xarray.xu19.a_p) v(xarray.xu19.a_n)
 + v(xarray.xu18.b_p) v(xarray.xu18.b_n)
 
@@ -144,11 +157,11 @@ xchop vdd 0 bus_p bus_n vcm vcm vcm dp dn integ chopper
 run
 
 * levels and the share scale
-* Cs is 53 fF at tt. Cp is 52 fF: 44 fF on bus P and about 4 fF on plate B of each sharing unit.
 meas tran supply find v(vdd) at=1u
 let half = supply/2
-let scale = 2*53e-15/(2*53e-15 + 52e-15)
+meas tran scale find v(scale_level) at=1u
 echo "share_scale = $&scale"
+let failed = 0
 
 * Each pair's samples are read on the compare unit of its parity. The keep unit written in the
 * same period samples the same node through the same switches at the same instant.
@@ -160,7 +173,6 @@ let bus = v(bus_p) - v(bus_n)
 echo "array bench: reading pairs 16 to 39 on bus P"
 let worst_equal = 0
 let worst_unequal = 0
-let failed = 0
 let n = 16
 while n < 40
   let edge = n + 2
@@ -201,6 +213,33 @@ while n < 40
   end
   let n = n + 1
 end
+
+* transfer window and what the integrator leaves on bus P at the end of ph2
+echo "array bench: reading the transfers of pairs 31 to 39"
+let window = 1e9
+let worst_left = 0
+let n = 31
+while n < 40
+  let edge = n + 2
+  let strobed = 1e9
+  let ended = 1e9
+  let shared = 1e9
+  meas tran strobed when v(strobe)=$&half rise=$&edge
+  meas tran ended when v(ph2)=$&half fall=1 td=$&strobed
+  meas tran shared find bus when v(samp2)=$&half fall=$&edge
+  if strobed > 1e8 | ended > 1e8 | shared > 1e8
+    let failed = failed + 1
+  else
+    let window = min(window, ended - strobed)
+    let before_end = ended - 0.3e-9
+    meas tran left find bus at=$&before_end
+    if abs(shared) > 0.05
+      let worst_left = max(worst_left, abs(left/shared)*100)
+    end
+  end
+  let n = n + 1
+end
+let window_ns = window*1e9
 
 * plate B of unit 18 while clamped, from 5 ns after the clamp closes
 * The first nanoseconds are left out because plate B arrives from bus P and plate A from its short.
@@ -244,6 +283,8 @@ else
   echo "equal_residue_mv = $&worst_equal"
   echo "unequal_error_pct = $&worst_unequal"
   echo "clamp_swing_mv = $&swing_mv"
+  echo "strobe_to_ph2_end_ns = $&window_ns"
+  echo "transfer_left_pct = $&worst_left"
 end
 .endc
 .end
