@@ -47,41 +47,41 @@ xready_nor_na ready pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xready_nor_nb ready okb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Switch the ladder top
-xladder_switch ladder_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 300 Ohm, long for low leakage
+xladder_switch ladder_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; about 75 Ohm, long for low leakage
 
 * Divide by 32 with identical units
-xladder_1 ladder_top tap1 vss sky130_fd_pr__res_high_po w=0.35 l=2.71 ; 4 kOhm unit less the switch
-xladder_2 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 ; 4 kOhm unit
-xladder_3 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_4 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_5 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_6 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_7 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_8 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_9 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_10 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_11 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_12 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_13 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_14 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_15 tap14 th_p vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_16 th_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_17 vcm th_n vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_18 th_n tap18 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_19 tap18 tap19 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_20 tap19 tap20 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_21 tap20 tap21 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_22 tap21 tap22 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_23 tap22 tap23 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_24 tap23 tap24 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_25 tap24 tap25 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_26 tap25 tap26 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_27 tap26 tap27 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_28 tap27 tap28 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_29 tap28 tap29 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_30 tap29 tap30 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_31 tap30 tap31 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xladder_32 tap31 vss vss sky130_fd_pr__res_high_po w=0.35 l=3.05
+xladder_1 ladder_top tap1 vss sky130_fd_pr__res_high_po w=1.41 l=2.71 ; 1 kOhm unit less the switch
+xladder_2 tap1 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=3.05 ; 1 kOhm unit
+xladder_3 tap2 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_4 tap3 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_5 tap4 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_6 tap5 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_7 tap6 tap7 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_8 tap7 tap8 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_9 tap8 tap9 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_10 tap9 tap10 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_11 tap10 tap11 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_12 tap11 tap12 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_13 tap12 tap13 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_14 tap13 tap14 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_15 tap14 th_p vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_16 th_p vcm vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_17 vcm th_n vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_18 th_n tap18 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_19 tap18 tap19 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_20 tap19 tap20 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_21 tap20 tap21 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_22 tap21 tap22 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_23 tap22 tap23 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_24 tap23 tap24 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_25 tap24 tap25 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_26 tap25 tap26 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_27 tap26 tap27 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_28 tap27 tap28 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_29 tap28 tap29 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_30 tap29 tap30 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_31 tap30 tap31 vss sky130_fd_pr__res_high_po w=1.41 l=3.05
+xladder_32 tap31 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.05
 
 * Estimated wire loads
 cwire_ncore ncore vss 5f
