@@ -17,6 +17,12 @@
 .param carrier_deg = {vdd < 1.75 ? -17 : (vdd > 1.85 ? -45 : -34)}
 .param interferer_gain = 3.98
 
+* integrate by Gear's method
+* The trapezoidal rule at the loose tolerance that the decks set (xtrtol=7) took 0.5 ns steps through
+* a comparator's regeneration and flipped a decided latch at ff. Gear's method at that tolerance
+* agreed with a trapezoidal run at the default tolerance on every decision and trim code within 2.
+.option method=gear
+
 vdd vdd 0 {vdd}
 
 * clock through 50 Ohm, 1 ns edges
