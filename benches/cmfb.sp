@@ -46,5 +46,11 @@ meas tran t_settle when cm_error=0.01 cross=last
 let settle_ns = (t_settle - 10n)*1e9
 let cm_error_end_mv = cm_error_end*1e3
 print settle_ns cm_error_end_mv
+
+* input offset, read while the reset holds the OTA at unity gain
+let output = v(out_p) - v(out_n)
+meas tran offset avg output from=137.5n to=200n
+let offset_mv = offset*1e3
+print offset_mv
 .endc
 .end
