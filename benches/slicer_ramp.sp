@@ -185,7 +185,7 @@ save v(xramp.count) v(xfull.count) v(ramp_level) v(full_level) v(ramp_high) v(ra
 * 0.1 and 0.25 ns gave 14 or 15.
 * Stop at the last check of the release case, or 80 us after ready.
 echo "slicer_ramp: running the ramp and the release"
-stop when v(xfull.count) > 9.99
+stop when v(xfull.count) > 9.999
 stop when v(timer) > 80
 tran 0.25n 1.05m 0 0.25n
 echo "slicer_ramp: transient done"
