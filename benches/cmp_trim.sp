@@ -110,6 +110,10 @@ bboth31 both31 0 v = v(dp31) < v(dn31) ? v(dp31) : v(dn31)
 .save v(xsearch0.flip) v(xsearch15.flip) v(xsearch16.flip) v(xsearch31.flip)
 .save i(vsense0) i(vsense15) i(vsense16) i(vsense31)
 
+* tighten the tolerance for millivolt decisions
+* At ngspice's default reltol the voltage tolerance is near 1 mV, the size of the test step, and the
+* decisions stopped following the input at some crossings.
+.options reltol=1e-4
 .tran 0.1n 875n 0 0.5n
 
 .control

@@ -163,6 +163,10 @@ bcode code 0 v = 16*(v(zero4) > vdd/2) + 8*(v(zero3) > vdd/2) + 4*(v(zero2) > vd
 .save v(vdd) v(code) v(q_mid) v(q_zero) v(xsearch_mid.flip) v(xsearch_zero.flip)
 .save i(vsense_mid) i(vsense_zero)
 
+* tighten the tolerance for millivolt decisions
+* At ngspice's default reltol the voltage tolerance is near 1 mV, the size of the test step, and the
+* decisions stopped following the input at some crossings.
+.options reltol=1e-4
 .tran 0.1n 1187.5n 0 0.5n
 
 .control
