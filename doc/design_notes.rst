@@ -60,6 +60,9 @@ Window far from the symbol edge
 Carrier phase off the zero crossings
    A carrier phase computed from the preamp's phase at 20 MHz and the fall of ph1e left the samples about 17 degrees off the zero crossings, which flatters the 1 level. The receiver bench's phase is now set from the pattern on bus P, whose compared samples alternate between zero and a peak when the samples sit on zero crossings. The gate-pair sampling switches moved the effective sampling instant by about 10 degrees of carrier, so the phase was read again after that change.
 
+Carrier phase at ss
+   The ss and ff carrier phases were first derived from tt by the preamp's phase at 20 MHz and the fall of ph1e, and a 2.1 us receiver run at ss then read the zero samples of a flipped symbol at 45 to 48 mV against peaks of 225 to 245 mV, 11 degrees off the crossings. The plate-A sampling switches are weak at the preamp's 1.14 V output, so the voltage across a unit's capacitors lags the preamp by 10.4 degrees at ss, 4.8 at tt and 2.8 at ff, and at ss the 100 mV data and the +12 dB interferer slow them by a further 2 to 7.5 degrees, depending on the interferer's level. Each corner's phase is now fitted from the zero and peak samples on bus P in 2.1 us receiver runs and confirmed by a second run: -17 degrees at ss, -34 at tt and -45 at ff. A change to the clock generator moved the receiver's ph1e fall by 0.24 ns at tt (1.7 degrees of carrier), so the phases are read again after any change to the clock generator or the sampling switches.
+
 Comparisons in the control language
    ``let correct = (bit2 < half) + ...`` in a control section made ngspice read ``<`` and ``>`` as redirections, so the bench printed no bit count after an 8-minute run. The deck uses the operators ``lt`` and ``gt``.
 
@@ -69,9 +72,37 @@ Power-down bench
 Operating point of the logic as kit cells
    With the 2,103 cells of the synthesised logic (21,755 MOSFETs) in the power-down deck, ngspice's default Sparse 1.3 solver was still in dynamic gmin stepping after 10 minutes, when the run ended with exit code -9. The deck now selects KLU (``.option klu``), which reached the operating point by true gmin stepping and finished the 500 ns run in 10.7 minutes. The inputs of the copied cells sit on the receiver's own nodes, and the bench prints their highest levels in power-down. lclk and ready stay low, and the sign and slicer outputs stay at the supply, so every input is static.
 
+Sense sources in the power-down deck
+   Zero-volt sources in series with each block's supply made gmin stepping fail, or left an operating point from which the first time step failed, and one whole run was lost. The bench senses each block through a 1 Ohm resistor instead, which adds no branch and drops microvolts at these currents.
+
+Corners
+-------
+
+Chopper switches off at ss
+   A standard 1 um nfet with both ends at vcm measured 80 kOhm at ss and 0 C (5 kOhm at ff), so in the 9 ns that the chopper then had, bus P kept 40% of a large pair at the end of ph2, and the array bench read unequal pairs 16.3% off. The four chopper switches are now 3 um low-threshold nfets (4.5 kOhm at ss), and the dump pair 1.5 um ones. Their gates sit at 0 V while the chopper holds, so they add no leakage. With the integrator behind the chopper, the array bench at ss now leaves 0.7% of a pair on bus P at the end of ph2, against 46% with the old switches (runs ``arr8_ss`` and ``arr_oldchop_ss``).
+
+Transfer window set by the bias
+   The strobe came from a quarter-period delay starved by the bias current through an 80 fF capacitor. Resistor, capacitor and transistor corners all moved it the same way, so it rose 7.6 ns into ph2 at ff and 19 ns at ss and left the chopper 9.8 ns to move the pair onto Cf at ss (4.2% left on bus P). The strobe and the comparator's sampling switch now follow ph2 through five long-channel inverters, whose delay varies only 1.4 to 1 between ss and ff: the strobe rises 10.1, 12.4 and 8.7 ns into ph2 at tt, ss and ff, and the transfer window is 17.1 ns at ss (array bench with the integrator).
+
+Logic clock on the strobe
+   The same starved delay made the logic clock, whose falling edge moves the write selects, trk and irst. It fell 0.6 ns after the strobe at tt and 2.8 ns before it at ff, so those drivers switched during a decision. lclk now comes from gclk through six long-channel inverters and falls 4.9, 6.0 and 4.3 ns after the strobe at tt, ss and ff. The starved stages also floated in power-down and drew 0.99 uA at tt and 70 C (33 uA at ff), which the chain does not.
+
+Slicer auto-zero under other conditions than a decision
+   During auto-zero the reset switches held the comparator's gates at vcm through the strobe, while in a decision the gates float on the top plates and take the strobe's kick. The trim found under the first condition did not hold under the second, which left 5.2 mV at ss and -3.3 mV at ff in the slicer bench. An auto-zero period now runs exactly like a decision, with the bottom plates on the threshold taps and the top plates released at the fall of ph1e.
+
+Slicer trim taken on a rising supply
+   The auto-zero ran once, when ready rose, and ready rises at about 1.3 V on a 1 ms supply ramp at ss and 0 C. The logic now checks the trim in slot 7 of every window, a ph2 in which the slicer neither tracks nor compares, and steps the code by one after two checks that agree. At its flip point the code moves between two neighbouring codes, one step every two symbols.
+
+Slow share onto the rising side of bus P
+   The low-threshold share nfet measured 690 kOhm with both ends 125 mV above vcm at ss and 0 C, so the rising side of bus P crept for 20 ns. A minimum low-threshold pfet beside it gives 35 kOhm there and adds about 0.3 fF a unit to bus P. Without it the array bench reads unequal pairs 19.7% off at ss (run ``arr_nop_ss``), with it 7.5%.
+
+vcm pushed up at start-up
+   With the integrator in the array bench, equal pairs left 8.8 mV on bus P at ss in the first microsecond. The integrator's switched-capacitor common-mode feedback pushed vcm from 0.85 to 0.91 V while its outputs settled, the low-threshold plate-B clamps weakened at the higher vcm, and plate B followed the preamp by up to 39 mV instead of 15 mV, so the early samples did not cancel the later ones. The bias ladder now has 1 kOhm units (vcm source 7.8 kOhm instead of 32 kOhm, 43 uA more), and the residue is 2.0 mV (run ``arr8_ss``).
+
+Latch flipped by the integration method
+   At ff with mismatch the slicer read a 1 level 86 mV above the threshold as a 0, and its auto-zero ended at code 0 in one seed. The latch had decided correctly and then flipped back. The decks set ``xtrtol=7`` for speed, and the trapezoidal rule then took 0.5 ns steps through the regeneration. With Gear's method at the same tolerance every decision was right, and against a trapezoidal run at the default XSPICE tolerance (runs ``mmgear_ff`` and ``mmtight_ff``, ff seed 2) the trim codes differed by at most 2 and the end-of-window levels by at most 7 mV of 186 mV. The receiver rig now selects Gear's method.
+
 Open at the corners
 -------------------
 
-The receiver reads 7 of 8 bits at ss and 6 of 8 at ff in the first whole sign-off run. At ff the 0 level reaches 106 mV against a 118.7 mV threshold. The bias ready flag rises 25 ns earlier there than at tt, which may start the first window one period earlier, so that a 0 after a 1 integrates a flipped carrier peak. This is not yet confirmed. At ss the integrator's 0 levels stay near 12 mV, but one of them was sliced as a 1, and the slicer's auto-zero search stops 5.2 mV from the threshold in its own bench. At ss the short transfer window also leaves charge on bus P for the next share (unequal pairs 16.3% off in the array bench). These misses stand in ``signoff/pending`` with their figures.
-
-The mismatch bench at 30 mV shows the same corners failing in another way. At ff every end-of-window level clears the threshold by 81 mV or more in all three seeds, yet the slicer reads 1 0 0 0 for the bits 0 0 1 1, and its auto-zero ends at trim codes 0, 8 and 10 where tt ends at 16. At ss seed 2 misses both 1s with 16 mV of margin at the integrator. The slicer's auto-zero and the timing of its decision at the corners are therefore examined first when the corners are closed.
+With these changes the mismatch bench reads 4 of 4 bits in every seed at ss and ff, with 1 levels 51 to 152 mV above the threshold and 0 levels 83 to 111 mV below it (runs ``mmf_ss`` and ``mmf_ff``). Still open are the slicer's auto-zero at ss, which ends at code 24 and leaves -8.0 mV in the slicer bench where code 16 leaves 1.8 mV, the OTA offset's tenth mismatch sample (-3.95 mV at tt against 3 mV), the first unequal pair after the integrator leaves reset in the array bench at ss (7.5% off), and the trim's slow walk after a slow supply ramp (about 40 us at ss). They stand in ``signoff/pending`` with their figures.

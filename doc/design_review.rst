@@ -43,8 +43,8 @@ Review of the plan
    * - DR6
      - medium
      - Bus P keeps the OTA offset through every chopper reversal, which lowers the 1 level. The OTA offset is held to 3 mV (3 sigma) by area and Cp to 60 fF.
-     - Sized. With mismatch at 30 mV (three seeds) the 1 level at tt stays 83 mV or more above the threshold. At ss it falls to 98 to 146 mV against 104 to 109 mV, so the corner misses the row (pending).
-     - ``mismatch`` bench (row weak_input_mismatch). The 30-sample make target: open.
+     - Sized, and measured on the schematic. The ``mismatch`` bench prints the 0 and 1 levels, the threshold and both margins for each seed. The OTA's input offset, read in reset with ten mismatch samples in the ``cmfb`` bench, stays within 1.4 mV in nine samples and reaches -3.95 mV at tt in the tenth, so 3 mV at 3 sigma is not met (row ota_offset, pending). Bus P measures 53.7, 55.8 and 51.7 fF a side at tt, ss and ff by AC (``bus_cap``, row bus_p_capacitance), against 60 fF, and plate B of the two sharing units adds about 8 fF more by estimate.
+     - ``mismatch`` bench (row weak_input_mismatch), ``cmfb`` (row ota_offset), ``bus_cap`` (row bus_p_capacitance). The 30-sample make target: open.
    * - DR7
      - medium
      - The OTA loop was checked only while integrating. ``ota_loop`` reports the least margin of the integrate, hold and reset states.
@@ -68,8 +68,8 @@ Review of the plan
    * - DR11
      - low
      - The preamp's phase at 20 MHz moves about 15 degrees over corners, so one carrier phase does not put samples on zero crossings everywhere.
-     - Set at tt from the receiver's bus P pattern. ss and ff open.
-     - Preamp AC bench at every corner: open.
+     - Done. The preamp's phase at 20 MHz into the array is -13.0, -20.4 and -4.3 degrees at tt, ss and ff, and the phase across a writing unit's capacitors -17.8, -30.9 and -7.1 degrees. Each corner's carrier phase (-34, -17 and -45 degrees) is fitted from the zero and peak samples on bus P in 2.1 us receiver runs, which puts the zero samples within 0.5 degrees of the crossings at ss and ff and 1.8 degrees at tt (runs ``final2_ss``, ``final_ff`` and ``final2_tt``).
+     - ``preamp_ac`` at every corner (row preamp_gain). The mismatch bench at ss at 0 and +-10 degrees: open.
 
 Review of the first landing
 ---------------------------
@@ -86,23 +86,23 @@ Review of the first landing
    * - R1
      - medium
      - The receiver bench used one carrier phase for every corner. Each corner's phase comes from a preamp AC bench and the sampling instant.
-     - tt set. ss and ff open.
-     - Preamp AC bench at every corner: open.
+     - Done, as DR11. The preamp's phase and the ph1e fall explain 7.4 of the 18.4 degrees between tt and ss, and the phase across the unit's capacitors 13.1 of them. The rest is the extra lag of the sampling switches under the data and interferer swing at ss.
+     - ``preamp_ac`` at every corner, printing gain, phase and sampled phase at 20 MHz, the high-pass corner, the 1 MHz rejection and the sampling delay.
    * - R2
      - medium
      - The chopper's transfer runs from the strobe to the end of ph2, a window that shrinks where the OTA is slowest.
-     - Open. The array bench shows unequal pairs 16.3% off at ss and 6.6% at ff, because bus P still holds 75 mV at the next share.
-     - ``array`` bench at ss (row array_pair_error). Transfer window and settling error at ss: open.
+     - Fixed. The strobe now follows ph2 through long-channel inverters, and the chopper switches are low-threshold nfets (a standard 1 um nfet measured 80 kOhm at ss). With the integrator behind the chopper, the array bench at ss gives 17.1 ns from the strobe to the end of ph2 and leaves 0.67% of a pair on bus P there, against 9.8 ns and 4.2% with the old strobe and 46% with the old switches. Unequal pairs still read 7.5% off at ss, from the first pair after the integrator leaves reset (the others about 2%).
+     - ``array`` bench, figures strobe_to_ph2_end_ns and transfer_left_pct at every corner (run ``arr8_ss``), row array_pair_error (pending).
    * - R3
      - medium
      - The slicer's auto-zero runs once, at whatever supply ready rises on.
-     - Open (second review, case 2).
-     - Slow-ramp receiver run: open.
+     - Partly fixed, still open. On a 1 ms ramp with pd low, ready rises at 1.27, 1.32 and 1.21 V at tt, ss and ff. The logic now checks the trim once a symbol and steps it by one code after two agreeing checks, which reaches the full-supply code only about 40 us after ready at ss (1.1 mV off), and 4.5 us after ready the slicer is still 20 to 26 mV off.
+     - ``bias_start`` case D (1 ms ramp) at every corner. ``slicer_ramp``, bias, clock generator, slicer and logic on a quasi-static 1 ms ramp, run with ``signoff sim`` outside the whole run.
    * - R4
      - medium
      - Power-down current was never measured.
-     - Measured at tt and 70 C: 1.39 uA against 2 uA, of which the logic as kit cells draws 0.026 uA. The receiver's 1.36 uA is not yet divided among its blocks.
-     - ``powerdown`` bench (row powerdown_current). The share of each analog block: open.
+     - Measured and mended. Each block's supply runs through its own 1 Ohm sense resistor. At tt and 70 C the clock generator drew 0.99 of 1.39 uA, because its bias-starved delay nodes floated near 1.4 V in power-down (33 uA at ff). The long-channel inverter chain that replaced them holds every node, and the array's 20 units and 40 select drivers draw 0.29 uA. The new figures are in the README.
+     - ``powerdown`` bench, each block's share (row powerdown_current).
    * - R5
      - high
      - The logic's own sampled-signal bench failed to lock for some edge positions and made bit errors with PRBS data.
@@ -121,8 +121,8 @@ Review of the first landing
    * - R8
      - medium
      - Any XSPICE device lowers trtol to 1 and ``.tran 0.1n`` forces ten points a nanosecond. The receiver runs at ``.tran 1n`` with xtrtol=7.
-     - Compared at tt. The bench's settings read the 1 levels 1.6 to 1.7% low and the 0 levels up to 5.3 mV low, at 11.9 against 41.7 CPU minutes.
-     - Tight and fast receiver runs at tt (README).
+     - Compared at tt. The bench's settings read the 1 levels 1.6 to 1.7% low and the 0 levels up to 5.3 mV low, at 11.9 against 41.7 CPU minutes. At ff with mismatch the trapezoidal rule at xtrtol=7 flipped decided comparator latches, so the receiver decks now use Gear's method, which matched a run at the default tolerance at ff (seed 2) on every decision, within 2 trim codes and 7 mV of 186 mV, at about 1.6 times the CPU time.
+     - Tight and fast receiver runs at tt (README), and runs ``mmgear_ff`` and ``mmtight_ff`` at ff.
    * - R9
      - high
      - A d_cosim vector over 32 bits loses its upper bits under Verilator. The outputs are split into a 21-bit and a 32-bit vector.
@@ -133,6 +133,11 @@ Review of the first landing
      - Equal samples left up to 20 mV on bus P, and the clamped plate B followed the preamp.
      - Fixed at tt: equal pairs leave 0.14 mV and plate B stays within 2.8 mV of vcm. The cause was the clamp's resistance, not the compare and keep units.
      - ``array`` bench, rows array_equal_residue and array_pair_error.
+   * - R11
+     - medium
+     - The corners count as closed only once each block's shortest bench has run at the crossings of the supply, temperature and passive ranges.
+     - Run once outside CI: ss at 1.7 V and 0 C with high and with low passives, ff at 1.7 V and 70 C, and ff with high passives. Phase margin, CMFB settling, bias start-up, mux resistance, equal-pair residue and bus P capacitance hold at every crossing. Misses are listed in ``signoff/pending``: the OTA offset's tenth sample, the slicer's auto-zero at ss, unequal pairs at ss, and two comparator runs at ngspice's default tolerance (the comparator benches now set reltol=1e-4).
+     - ``make crossings``, results in ``crossings/results.txt``.
 
 Second review of the plan
 -------------------------
@@ -154,8 +159,8 @@ Second review of the plan
    * - 2
      - medium
      - On a 1 ms supply ramp, ready rises near 1.1 to 1.2 V and the slicer's single auto-zero keeps a trim taken at too low a supply.
-     - Open. The premise holds: on that ramp at ss and 0 C, ready rose at 1.32 V. The slicer's trim after the ramp is not run yet.
-     - Slow-ramp run printing the final slicer offset: open.
+     - Confirmed and still open. ready rises at 1.21 to 1.32 V. With one auto-zero the trim ended at code 31 at ss and left -17.9 mV at 1.7 V. With the check once a symbol the trim settles about 40 us after ready at ss, too slow to serve the first bits.
+     - ``slicer_ramp`` and ``bias_start`` case D.
    * - 3
      - medium
      - After lock, a long run of 0 bits leaves only noise in the score, and the tracking rule can walk the window off the symbol while lock stays high. The logic now steps only after a set number of detected bit changes and with a margin over the current phase.
@@ -169,5 +174,5 @@ Second review of the plan
    * - 5
      - medium
      - A start-up that relies on an edge can stay at zero current on a slow supply ramp with pd low. The bias has a static start-up branch that injects current while pd is low and the core is idle.
-     - Holds for the bias. With pd low and a 1 ms ramp to 1.7 V at ss and 0 C, the bias raised ready at 1.32 V (788 us) and a replica of the preamp tail settled at 272 uA, in a run of the bias alone outside the project's benches. ``bias_start`` itself has a 1 us ramp and a forced zero-current case, not yet the 1 ms ramp.
-     - ``bias_start`` with a 1 ms ramp at ss and 0 C: open.
+     - Holds. With pd low and a 1 ms ramp, ready rises at 1.27, 1.32 and 1.21 V at tt, ss and ff, and the preamp tail ends within 0.001% of its final current. From the forced zero-current state at full supply the tail starts at 0.1 to 0.3 uA and settles in 43 to 71 ns.
+     - ``bias_start`` cases C and D at every corner.

@@ -89,38 +89,34 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
     make check
 
-`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make search` runs the logic's edge search on a sampled-signal channel in Icarus from all 16 edge positions with alternating, PRBS7 and 0011 data, and writes `build/search/summary.txt`.
+`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make search` runs the logic's edge search on a sampled-signal channel in Icarus from all 16 edge positions with alternating, PRBS7 and 0011 data, and writes `build/search/summary.txt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`.
 
 The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, and check the power script's readers and the kit-cell netlist writer against known inputs and garbled ones. The sign-off run also plants a fault, `tests/faults/cascode_width.patch`, in a copy of the project: the integrator's PMOS cascodes typed as w=400 for w=40. The row ota_phase_margin must then fail at every corner, and in a run on this machine the phase margin fell from 64.4 to 42.0 degrees at tt.
 
 ## Benches and CPU time
 
-CPU times are user time of `signoff sim signoff/batrel.toml BENCH --corner tt`, one ngspice thread a run, on this project's 8-core machine. The mismatch, power and powerdown times are the wall times of their single-thread runs, which match their CPU time within the load of the machine.
+CPU times are user time of one ngspice thread a run on this project's 8-core machine, from `signoff sim signoff/batrel.toml BENCH --corner C` unless a row says otherwise.
 
-| Bench | What it runs | Corners | CPU time at tt |
+| Bench | What it runs | Corners | CPU time |
 |---|---|---|---|
-| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early | tt ss ff | 11.9 min (1.13 min per simulated us) |
-| array | bias, clock generator, preamp and array with timed selects, sign comparator and chopper on bus P, 2.56 us | tt ss ff | 4.1 to 5.2 min |
-| ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 14.3 s (with the 0 and 70 C runs) |
-| cmfb | integrator alone from enable, 2 us | tt ss ff | 7.5 s |
-| bias_start | bias from pd release, from a 1 us supply ramp, and from a forced zero-current state, with the preamp tail at the first array write | tt ss ff | 3.7 s |
-| mux | test mux on-resistance sweep | ss | 1.6 s |
-| cmp_trim | comparator flip point at trim codes 0, 15, 16 and 31, decision time, current | tt ss ff | 8.9 s |
-| slicer | slicer flip point against the threshold taps, before and after a trim search | tt ss ff | 9.8 s |
-| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds | tt ss ff | 6.0 to 6.3 min a seed (6.4 to 6.8 at ss and ff) |
-| power | whole receiver from enable, 3 us, 100 mV data, then the logic's gate-level activity run and OpenSTA | tt | 2.7 min |
-| powerdown | whole receiver with pd high at 70 C and the logic as kit cells, 500 ns | tt at 70 C | 10.7 min, most of it in the operating point |
+| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early | tt ss ff | about 27 min a corner with Gear's method |
+| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds | tt ss ff | about 14 min a seed with Gear's method |
+| power | whole receiver from enable, 3 us, then the logic's gate-level activity run and OpenSTA | tt | about 5 min |
+| powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 500 ns | tt at 70 C | 9.9 min (before the clock generator change) |
+| array | bias, clock generator, preamp, array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 5.5 to 8 min |
+| bus_cap | bus P and one sampling capacitor by AC at 1 MHz | tt ss ff | 2 s |
+| preamp_ac | preamp into the array in ph1 by AC (gain, phase and sampled phase at 20 MHz, high-pass corner, 1 MHz rejection), and the ph1e fall from a 40 ns transient | tt ss ff | 12 to 18 s |
+| ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 14 s |
+| cmfb | integrator alone from enable, 2 us, with its input offset read in reset, and ten mismatch samples | tt ss ff | 6 s, and 60 s for the samples |
+| bias_start | bias from pd release, a 1 us ramp, a forced zero-current state and a 1 ms ramp with pd low | tt ss ff | 4 s |
+| mux | test mux on-resistance sweep | ss | 2 s |
+| cmp_trim | comparator flip point at trim codes 0, 15, 16 and 31, decision time, current, at reltol=1e-4 | tt ss ff | 7 s |
+| slicer | slicer flip point against the threshold taps, before and after a trim search, at reltol=1e-4 | tt ss ff | 9 s |
+| slicer_ramp | bias, clock generator, slicer and co-simulated logic on a quasi-static 1 ms ramp with pd low, then after a pd release, 0.25 ns steps (run with `signoff sim`, not in the whole run) | tt ss ff | 7 to 9 min |
 
-A 1 us slice of the whole receiver at tt took 58.6 s of CPU (DR4 of the design review asks for at most 2 minutes). CI, from a fresh clone with an empty HOME, took 18.0 minutes of wall time and 110 CPU minutes (user time) on 8 cores, nearly all of it in the whole sign-off run, so a 2-core machine needs about 55 minutes. The longest single runs are the receiver at each corner (about 10 minutes each in that run), the powerdown bench and the mismatch seeds (5.5 to 7.4 minutes each).
+The receiver decks run at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, and by Gear's method. With the trapezoidal rule at that tolerance, ngspice took 0.5 ns steps through a comparator's regeneration and flipped decided latches at ff, which read a 1 level 86 mV above the threshold as a 0. At ff with mismatch (seed 2), Gear's method at xtrtol=7 and the trapezoidal rule at the default tolerance agreed on every decision, on the trim codes within 2 and on the end-of-window levels within 7 mV of 186 mV, at 14 and 19 CPU minutes against 8.5 for the trapezoidal rule at xtrtol=7 (runs `mmgear_ff`, `mmtight_ff` and `mmdbg_ff4`). An earlier comparison at tt with the trapezoidal rule, against a run at `.tran 0.1n` with ngspice's defaults, read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low. Note that a comparison with the model within 10% must allow for such differences.
 
-The receiver runs at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit. A tight run of the same receiver bench at `.tran 0.1n` with ngspice's defaults was compared with it on the circuits of commit "Hold plate B with a gate-pair clamp and add the array bench", at tt, on every end-of-window integrator level:
-
-| Symbol | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
-|---|---|---|---|---|---|---|---|---|
-| tight, mV | 18.0 | 836.0 | 849.7 | 14.9 | 835.1 | 15.0 | 0.1 | 835.3 |
-| bench settings, mV | 12.7 | 822.8 | 835.1 | 11.7 | 821.0 | 12.1 | -0.4 | 821.3 |
-
-The bench's settings read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low, and both runs read all 8 bits correctly. The tight run took 41.7 CPU minutes and the bench's settings 11.9, so the bench keeps `.tran 1n` with xtrtol=7. Note that a comparison with the model within 10% must allow for this difference.
+Gear's method costs about 1.6 times the CPU time, so the whole sign-off run now takes well over the 150 CPU minutes that CI aims at. CI_TIME_PLACEHOLDER
 
 ## Documents
 
