@@ -26,56 +26,64 @@ When pd falls, the bias starts and raises its ready flag. The logic leaves reset
 
 ## Results
 
-Every figure below comes from the schematic (kit device models with junction areas and estimated wire loads) and names the run that gave it. No block has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built.
-
-The figures come from the whole sign-off run `signoff run signoff/batrel.toml` on the schematic, as CI runs it (`bash .ci/run` in a fresh clone at commit "Add rows for the block benches, the README, the design notes and the review table"), which ended SIGNOFF OPEN. tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
+Every figure below comes from the schematic (kit device models with junction areas and estimated wire loads). No block has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built. The figures come from the whole sign-off run `signoff run signoff/batrel.toml` in CI (`bash .ci/run` in a fresh clone with an empty HOME, at commit "Record the corner work: design notes, review rows DR6, DR11, R1 to R4, R8, R11 and cases 2 and 5, and the pending list with the mismatch and acquisition rows met at ss and ff"), which ended SIGNOFF OPEN with the planted fault caught. tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| acquire_typical, correct bits of 8 from enable, 100 mV data, interferer at +12 dB | at least 8 | 8 | | | met on the schematic |
-| acquire_every_corner, the same run at every corner | at least 8 | 8 | 7 | 6 | missed at ss and ff, pending |
+| acquire_typical and acquire_every_corner, correct bits of 8 from enable, 100 mV data, interferer at +12 dB | at least 8 | 8 | 8 | 8 | met on the schematic |
+| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | met on the schematic |
 | ota_phase_margin, least loop phase margin of the integrator (degrees) | at least 55 | 64.4 | 65.4 | 65.7 | met on the schematic |
 | ota_phase_margin_slow, the same at ss, 0 and 70 C (degrees) | at least 55 | | 65.4 at 0 C, 66.3 at 70 C | | met on the schematic |
 | cmfb_settling, output common mode within 10 mV after enable (ns) | at most 1,000 | 713.9 | 715.1 | 710.7 | met on the schematic |
-| bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.4 | 75.7 | 46.7 | met on the schematic |
+| bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.2 | 75.7 | 46.9 | met on the schematic |
 | test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | met on the schematic |
+| active_power, receiver running from 1 to 3 us after enable (mW) | at most 3.4 | 1.35 | | | met on the schematic |
+| powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 0.54 | | | met on the schematic |
 
-The rows below were added after that run. Their figures come from the whole sign-off run in CI (`bash .ci/run` in a fresh clone with an empty HOME, at commit "Fail the logic power when read_vcd annotates no activity, and drop the script's time-out"), on the schematic. The same figures came from `signoff sim signoff/batrel.toml BENCH --corner C`, one bench at one corner, at the commit before it.
+The receiver bench prints the integrator's level at the end of each window, where the slicer stops tracking it. The lowest 1 level is 748, 727 and 607 mV at tt, ss and ff, the highest 0 level 12.4, 16.6 and 107.1 mV, and the threshold (th_p - th_n) 112.5, 106.2 and 118.7 mV. At ff the 0 levels after a 1 clear the threshold by only 11.6 mV, because the window starts one sample early there (DR1). The early and late sweep of DR1 is not run yet.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4, 4 | 4, 2, 2 | 1, 1, 1 | missed at ss and ff, pending |
-| active_power, receiver running from 1 to 3 us after enable (mW) | at most 3.4 | 1.26 | | | met on the schematic |
-| powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 1.39 | | | met on the schematic |
+The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV, so the four bits hold every transition.
 
-The mismatch bench sends the bits 0 0 1 1 after a 1, so the four bits hold every transition, and prints the integrator's level where the slicer stops tracking it.
-
-| Mismatch run | tt seed 1 | tt seed 2 | tt seed 3 | ss seed 1 | ss seed 2 | ss seed 3 | ff seed 1 | ff seed 2 | ff seed 3 |
+| Mismatch run | tt 1 | tt 2 | tt 3 | ss 1 | ss 2 | ss 3 | ff 1 | ff 2 | ff 3 |
 |---|---|---|---|---|---|---|---|---|---|
-| lowest 1 level (mV) | 196.5 | 213.3 | 206.4 | 146.2 | 124.9 | 98.3 | 218.7 | 204.9 | 198.2 |
-| highest 0 level (mV) | 36.0 | -7.1 | -11.1 | 3.0 | -4.8 | -4.0 | 32.8 | 20.1 | 17.8 |
-| threshold (mV) | 112.7 | 115.3 | 110.3 | 106.4 | 108.8 | 104.2 | 119.0 | 121.6 | 116.5 |
-| slicer trim code after auto-zero | 16 | 16 | 16 | 3 | 5 | 3 | 0 | 8 | 10 |
-| correct bits of 4 | 4 | 4 | 4 | 4 | 2 | 2 | 1 | 1 | 1 |
+| lowest 1 level (mV) | 188.4 | 200.8 | 196.6 | 236.3 | 237.8 | 256.6 | 170.0 | 185.4 | 183.5 |
+| highest 0 level (mV) | 24.0 | 29.6 | 37.8 | -4.9 | 3.6 | 7.5 | 21.7 | 34.0 | 34.2 |
+| threshold (mV) | 112.7 | 114.0 | 111.2 | 106.4 | 107.6 | 105.0 | 118.9 | 120.3 | 117.3 |
+| slicer trim code | 16 | 19 | 20 | 24 | 24 | 30 | 11 | 17 | 15 |
+| correct bits of 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
 
-At ff every level clears the threshold by 81 mV or more and the slicer still reads 1 0 0 0 for 0 0 1 1, and at ss seed 2 misses both 1s with 16 mV of margin. The levels are sound there and the slicing is not, so the slicer's auto-zero and its decision timing at the corners are the first suspects. The trim codes far from tt's point the same way.
+The active power is 1.071 mW from the receiver on transistors (595 uA, the logic's output drivers included) and 0.276 mW from the logic, whose share is OpenSTA's report_power on the synthesised sky130_fd_sc_hd netlist with the switching activity of a 3 us gate-level run in Icarus. In power-down each block's supply runs through its own 1 Ohm sense resistor, and the logic is a copy as kit cells on the receiver's own input nodes.
 
-The active power is 0.987 mW from the receiver on transistors (549 uA, the logic's output drivers included) and 0.274 mW from the logic. The logic's share is OpenSTA's report_power on the synthesised sky130_fd_sc_hd netlist (2,103 cells, tt Liberty at 25 C) with the switching activity of a 3 us gate-level run in Icarus, in which the logic drives the sampled-signal channel model. The power-down current is 1.362 uA from the receiver and 0.026 uA from a copy of the logic as kit cells (21,755 MOSFETs) that sits on the receiver's own logic input nodes with a supply of its own. How the receiver's 1.36 uA divides among its blocks is not measured yet.
+| Block | Power-down current at tt and 70 C (uA) |
+|---|---|
+| sampling array, 20 units and 40 select drivers | 0.286 |
+| clock generator | 0.146 |
+| logic output drivers, 14 | 0.030 |
+| slicer | 0.027 |
+| logic as kit cells | 0.025 |
+| sign comparator | 0.015 |
+| chopper | 0.010 |
+| test mux | 0.004 |
+| bias, preamp and integrator | under 0.0001 each |
+| total (pd_ua) | 0.543 |
 
-The receiver bench also prints the integrator's level at the end of each window, where the slicer stops tracking it. In the same run at tt the lowest 1 level was 722 mV, the highest 0 level 14.4 mV and the threshold (th_p - th_n) 112.5 mV, and the bias ready flag rose 83 ns after pd fell. At ss the 1 level falls to 347 mV and one 0 (12.5 mV at the integrator) was still sliced as a 1. At ff the 0 level rises to 106 mV against a 118.7 mV threshold and two 0s read as 1s. Both misses are listed in `signoff/pending` with what is known of their cause.
+The block benches print their own figures, judged by rows of the project's own in the same run.
 
-The block benches print their own figures, judged by rows of the project's own in the same whole sign-off run.
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| comparator decision from the strobe at +1 mV (ns) | at most 3 | 1.10 | 1.29 | 1.28 |
+| slicer flip point against the threshold taps after auto-zero (mV) | within 2 | 0.33 | -7.98, pending | 1.61 |
+| array residue of equal samples on bus P (mV) | at most 3 | 0.13 | 2.02 | 0.03 |
+| array error of unequal pairs against the ideal share (%) | at most 5 | 2.75 | 7.50, pending | 3.05 |
+| array, strobe to the end of ph2 (ns) | | 19.8 | 17.1 | 21.4 |
+| array, share left on bus P at the end of ph2 (%) | | 0.29 | 0.67 | 0.25 |
+| bus P capacitance a side, every unit open (fF) | at most 60 | 53.7 | 55.8 | 51.7 |
+| preamp gain at 20 MHz (dB) | at least 12 | 12.75 | 12.80 | 12.33 |
+| preamp phase at 20 MHz, and across a writing unit's capacitors (degrees) | | -13.0, -17.8 | -20.4, -30.9 | -4.3, -7.1 |
+| preamp high-pass corner (MHz) and rejection at 1 MHz (dB) | | 4.41, 13.6 | 3.62, 11.6 | 5.50, 15.7 |
+| OTA input offset with mismatch, ten samples (mV) | within 3 | -3.95 to 0.64, pending | | |
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| comparator decision from the strobe at +1 mV (ns) | 1.09 | 1.11 | 1.35 |
-| comparator offset at trim code 16 (mV) | 0.28 | -5.2 | -0.97 |
-| comparator trim step and range (mV) | 1.69, 52.5 | 1.81, 56.1 | 1.58, 48.9 |
-| comparator supply current at 16 MHz (uA) | 2.9 | 2.5 | 3.8 |
-| slicer flip point against the threshold taps after auto-zero (mV) | 0.016 | 5.2 | -3.3 |
-| array residue of equal samples on bus P (mV) | 0.14 | 0.89 | 0.05 |
-| array error of unequal pairs against the ideal share (%) | 2.6 | 16.3 | 6.6 |
-| array plate B movement while clamped (mV) | 2.8 | 10.1 | 1.4 |
+The receiver rig's carrier phase is -34, -17 and -45 degrees at tt, ss and ff, each fitted from the zero and peak samples on bus P in 2.1 us receiver runs on the schematic (DR11). On a 1 ms supply ramp with pd low, ready rises at 1.27, 1.32 and 1.21 V (`bias_start` case D), so the slicer's first auto-zero runs there. The logic then checks the trim once a symbol, but the trim walks one code every two symbols and reaches the full-supply code only about 40 us after ready at ss (`slicer_ramp`, run with `signoff sim`), which stays listed.
 
 The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
 
@@ -116,7 +124,7 @@ CPU times are user time of one ngspice thread a run on this project's 8-core mac
 
 The receiver decks run at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, and by Gear's method. With the trapezoidal rule at that tolerance, ngspice took 0.5 ns steps through a comparator's regeneration and flipped decided latches at ff, which read a 1 level 86 mV above the threshold as a 0. At ff with mismatch (seed 2), Gear's method at xtrtol=7 and the trapezoidal rule at the default tolerance agreed on every decision, on the trim codes within 2 and on the end-of-window levels within 7 mV of 186 mV, at 14 and 19 CPU minutes against 8.5 for the trapezoidal rule at xtrtol=7 (runs `mmgear_ff`, `mmtight_ff` and `mmdbg_ff4`). An earlier comparison at tt with the trapezoidal rule, against a run at `.tran 0.1n` with ngspice's defaults, read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low. Note that a comparison with the model within 10% must allow for such differences.
 
-Gear's method costs about 1.6 times the CPU time, so the whole sign-off run now takes well over the 150 CPU minutes that CI aims at. CI_TIME_PLACEHOLDER
+Gear's method costs about 1.6 times the CPU time. CI, from a fresh clone with an empty HOME, took 27.4 minutes of wall time and 205 CPU minutes (user time) on 8 cores, so it is over the 150 CPU minutes that CI aims at, and a 2-core machine needs about 105 minutes of the 120 that CI has. The receiver and mismatch runs are most of it.
 
 ## Documents
 
