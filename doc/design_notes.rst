@@ -18,6 +18,9 @@ Kit devices named with m
 Measures on unsaved vectors
    A ``.meas`` on an expression such as ``par('v(a)-v(b)')`` fails once ``.save`` restricts the saved vectors, because ngspice evaluates it on a vector that was never saved. The receiver bench computes its differences with ``let`` in the control section after the run.
 
+Logic outputs in a second analysis
+   A first slow-ramp deck ran two transients, and in the second d_cosim drove each logic output low until that output first changed, so the slicer saw az, slc and trk high through the supply ramp and the trim came out as a false code 31. ``slicer_ramp`` runs one transient and finds ready's supply by letting the supply fall until ready falls.
+
 Comparator
 ----------
 
@@ -98,6 +101,9 @@ Slow share onto the rising side of bus P
 
 vcm pushed up at start-up
    With the integrator in the array bench, equal pairs left 8.8 mV on bus P at ss in the first microsecond. The integrator's switched-capacitor common-mode feedback pushed vcm from 0.85 to 0.91 V while its outputs settled, the low-threshold plate-B clamps weakened at the higher vcm, and plate B followed the preamp by up to 39 mV instead of 15 mV, so the early samples did not cancel the later ones. The bias ladder now has 1 kOhm units (vcm source 7.8 kOhm instead of 32 kOhm, 43 uA more), and the residue is 2.0 mV (run ``arr8_ss``).
+
+Latch settled inside one step
+   In ``slicer_ramp`` with steps of 0.35 ns or longer, ngspice stepped over the strobe edge and the slicer's latch settled inside a single step, so the auto-zero after a release at ss ended anywhere from code 2 to 25. That bench holds the step to 0.25 ns, which agrees within one code with 0.1 ns.
 
 Latch flipped by the integration method
    At ff with mismatch the slicer read a 1 level 86 mV above the threshold as a 0, and its auto-zero ended at code 0 in one seed. The latch had decided correctly and then flipped back. The decks set ``xtrtol=7`` for speed, and the trapezoidal rule then took 0.5 ns steps through the regeneration. With Gear's method at the same tolerance every decision was right, and against a trapezoidal run at the default XSPICE tolerance (runs ``mmgear_ff`` and ``mmtight_ff``, ff seed 2) the trim codes differed by at most 2 and the end-of-window levels by at most 7 mV of 186 mV. The receiver rig now selects Gear's method.
