@@ -107,9 +107,9 @@ CPU times are user time of one ngspice thread a run on this project's 8-core mac
 
 | Bench | What it runs | Corners | CPU time |
 |---|---|---|---|
-| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early | tt ss ff | about 27 min a corner with Gear's method |
-| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds | tt ss ff | about 14 min a seed with Gear's method |
-| power | whole receiver from enable, 3 us, then the logic's gate-level activity run and OpenSTA | tt | about 5 min |
+| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early | tt ss ff | about 27 min a corner with Gear's method, estimated from a whole run that was stopped at 23 CPU minutes |
+| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds | tt ss ff | 14 min a seed with Gear's method at ff (runs `mmgear_ff`, two at once) |
+| power | whole receiver from enable, 3 us, then the logic's gate-level activity run and OpenSTA | tt | not timed alone since Gear's method (2.7 min with the trapezoidal rule) |
 | powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 500 ns | tt at 70 C | 9.9 min (before the clock generator change) |
 | array | bias, clock generator, preamp, array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 5.5 to 8 min |
 | bus_cap | bus P and one sampling capacitor by AC at 1 MHz | tt ss ff | 2 s |
