@@ -142,8 +142,8 @@ xchop vdd 0 bus_p bus_n sum_p sum_n vcm dp dn integ chopper
 * The reset opens in the middle of ph1 before pair 31, so the nine unequal steps stay inside its swing.
 virst irst_src 0 pwl(0 0 {32*period+16n} 0 {32*period+17n} {vdd})
 rirst irst_src irst_n 50
-xdirst vdd 0 irst_n irst driver
-xdirstb vdd 0 irst irstb driver
+xdirst vdd 0 irst_n irst out_driver
+xdirstb vdd 0 irst irstb out_driver
 xint vdd 0 sum_p sum_n int_p int_n vcm nbias pbias irst irstb ph1 ph1b ph2 ph2b integrator
 cint_p int_p 0 60f
 cint_n int_n 0 60f

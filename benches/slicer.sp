@@ -26,18 +26,18 @@ rstrobe strobe_src strobe 50
 vaz az_n 0 pwl(0 {vdd} 16n {vdd} 17n 0 {5*period+16n} 0 {5*period+17n} {vdd})
 vtrk trk_n 0 pwl(0 {vdd} {4*period+47n} {vdd} {4*period+48n} 0)
 vslc slc_n 0 pwl(0 {vdd} {5*period+16n} {vdd} {5*period+17n} 0)
-xdaz vdd 0 az_n az driver
-xdtrk vdd 0 trk_n trk driver
-xdslc vdd 0 slc_n slc driver
+xdaz vdd 0 az_n az out_driver
+xdtrk vdd 0 trk_n trk out_driver
+xdslc vdd 0 slc_n slc out_driver
 
 * Trim of the first slicer at the mid code
 vmid_n mid_n 0 {vdd}
 vmid_p mid_p 0 0
-xdmid0 vdd 0 mid_n mid0 driver
-xdmid1 vdd 0 mid_n mid1 driver
-xdmid2 vdd 0 mid_n mid2 driver
-xdmid3 vdd 0 mid_n mid3 driver
-xdmid4 vdd 0 mid_p mid4 driver
+xdmid0 vdd 0 mid_n mid0 out_driver
+xdmid1 vdd 0 mid_n mid1 out_driver
+xdmid2 vdd 0 mid_n mid2 out_driver
+xdmid3 vdd 0 mid_n mid3 out_driver
+xdmid4 vdd 0 mid_p mid4 out_driver
 
 * Search the trim of the second slicer as the logic does
 * Bit 4 is tried first. Each trial bit is kept unless q is high after the
@@ -66,11 +66,11 @@ btrim3 trim3_n 0 v = vdd*(1 - (late(2) ? v(keep3) : late(1)))
 btrim2 trim2_n 0 v = vdd*(1 - (late(3) ? v(keep2) : late(2)))
 btrim1 trim1_n 0 v = vdd*(1 - (late(4) ? v(keep1) : late(3)))
 btrim0 trim0_n 0 v = vdd*(1 - (late(5) ? v(keep0) : late(4)))
-xdzero0 vdd 0 trim0_n zero0 driver
-xdzero1 vdd 0 trim1_n zero1 driver
-xdzero2 vdd 0 trim2_n zero2 driver
-xdzero3 vdd 0 trim3_n zero3 driver
-xdzero4 vdd 0 trim4_n zero4 driver
+xdzero0 vdd 0 trim0_n zero0 out_driver
+xdzero1 vdd 0 trim1_n zero1 out_driver
+xdzero2 vdd 0 trim2_n zero2 out_driver
+xdzero3 vdd 0 trim3_n zero3 out_driver
+xdzero4 vdd 0 trim4_n zero4 out_driver
 
 * Search the flip point of the integrator level, one decision a period
 * The level starts at the ideal threshold, VDD/16, and the source halves its

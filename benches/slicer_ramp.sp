@@ -58,23 +58,23 @@ xclock vdd 0 clk16 pd nbias pbias ph1 ph1b ph1e ph2 ph2b samp2 strobe lclk clock
 xslice vdd 0 int_p int_n th_p th_n vcm ph1 ph1e ph2 strobe trk slc az t0 t1 t2 t3 t4 slice sliceb slicer
 xmux vdd 0 int_p int_n th_p th_n atest test_en test_sel0 test_sel1 testmux
 
-* Co-simulate the logic, each output used here into a transistor driver
+* Co-simulate the logic, each output used here into a transistor out_driver
 xlogic slice sign ready pd lclk
 + lock_n dclk_n dout_n trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 az_n slc_n trk_n irst_n integ_n
 + rn19 rn18 rn17 rn16 rn15 rn14 rn13 rn12 rn11 rn10 rn9 rn8 rn7 rn6 rn5 rn4 rn3 rn2 rn1 rn0
 + wn19 wn18 wn17 wn16 wn15 wn14 wn13 wn12 wn11 wn10 wn9 wn8 wn7 wn6 wn5 wn4 wn3 wn2 wn1 wn0
 + logic_io
-xdtrk vdd 0 trk_n trk driver
-xdslc vdd 0 slc_n slc driver
-xdaz vdd 0 az_n az driver
-xdt0 vdd 0 trim_n0 t0 driver
-xdt1 vdd 0 trim_n1 t1 driver
-xdt2 vdd 0 trim_n2 t2 driver
-xdt3 vdd 0 trim_n3 t3 driver
-xdt4 vdd 0 trim_n4 t4 driver
-xddout vdd 0 dout_n dout driver
-xddclk vdd 0 dclk_n dclk driver
-xdlock vdd 0 lock_n lock driver
+xdtrk vdd 0 trk_n trk out_driver
+xdslc vdd 0 slc_n slc out_driver
+xdaz vdd 0 az_n az out_driver
+xdt0 vdd 0 trim_n0 t0 out_driver
+xdt1 vdd 0 trim_n1 t1 out_driver
+xdt2 vdd 0 trim_n2 t2 out_driver
+xdt3 vdd 0 trim_n3 t3 out_driver
+xdt4 vdd 0 trim_n4 t4 out_driver
+xddout vdd 0 dout_n dout out_driver
+xddclk vdd 0 dclk_n dclk out_driver
+xdlock vdd 0 lock_n lock out_driver
 
 * Hold the sign input low
 vsign sign 0 0

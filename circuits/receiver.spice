@@ -8,7 +8,7 @@
 .include integrator.spice
 .include slicer.spice
 .include testmux.spice
-.include driver.spice
+.include out_driver.spice
 .include logic_io.spice
 .subckt receiver vdd vss rf_p rf_n clk16 pd test_en test_sel0 test_sel1 atest dout dclk lock
 
@@ -57,18 +57,18 @@ xlogic slice sign ready pd lclk
 + rn19 rn18 rn17 rn16 rn15 rn14 rn13 rn12 rn11 rn10 rn9 rn8 rn7 rn6 rn5 rn4 rn3 rn2 rn1 rn0
 + wn19 wn18 wn17 wn16 wn15 wn14 wn13 wn12 wn11 wn10 wn9 wn8 wn7 wn6 wn5 wn4 wn3 wn2 wn1 wn0
 + logic_io
-xdinteg vdd_drivers vss integ_n integ driver
-xdirst vdd_drivers vss irst_n irst driver
-xdirstb vdd_drivers vss irst irstb driver
-xdtrk vdd_drivers vss trk_n trk driver
-xdslc vdd_drivers vss slc_n slc driver
-xdaz vdd_drivers vss az_n az driver
-xdt0 vdd_drivers vss trim_n0 t0 driver
-xdt1 vdd_drivers vss trim_n1 t1 driver
-xdt2 vdd_drivers vss trim_n2 t2 driver
-xdt3 vdd_drivers vss trim_n3 t3 driver
-xdt4 vdd_drivers vss trim_n4 t4 driver
-xddout vdd_drivers vss dout_n dout driver
-xddclk vdd_drivers vss dclk_n dclk driver
-xdlock vdd_drivers vss lock_n lock driver
+xdinteg vdd_drivers vss integ_n integ out_driver
+xdirst vdd_drivers vss irst_n irst out_driver
+xdirstb vdd_drivers vss irst irstb out_driver
+xdtrk vdd_drivers vss trk_n trk out_driver
+xdslc vdd_drivers vss slc_n slc out_driver
+xdaz vdd_drivers vss az_n az out_driver
+xdt0 vdd_drivers vss trim_n0 t0 out_driver
+xdt1 vdd_drivers vss trim_n1 t1 out_driver
+xdt2 vdd_drivers vss trim_n2 t2 out_driver
+xdt3 vdd_drivers vss trim_n3 t3 out_driver
+xdt4 vdd_drivers vss trim_n4 t4 out_driver
+xddout vdd_drivers vss dout_n dout out_driver
+xddclk vdd_drivers vss dclk_n dclk out_driver
+xdlock vdd_drivers vss lock_n lock out_driver
 .ends receiver_blocks
