@@ -65,7 +65,7 @@ module batrel_logic #(
     logic signed [5:0] count_step;
     logic [9:0]  score [16];
     logic [3:0]  lock_changes, step_changes;
-    logic        scoring, phase_moved;
+    logic        scoring;
 
     assign count_step = $signed({1'b0, count_new}) - $signed({1'b0, count_old});
     assign scoring = (valid_count >= 6'd51);
@@ -136,6 +136,48 @@ module batrel_logic #(
         end
     end
 
+    // window moves, decided at a window start
+    // A move to a later phase idles the slots up to the new window's own slot 0, with the
+    // integrator held in reset. A move to an earlier phase goes one sample a window, so that the
+    // old window's slot 15 becomes the new window's slot 0 and both windows keep every sample.
+    logic [3:0] target, goal, distance, phase_coming, slot_coming;
+    logic       window_start, lock_now, track_now, later, earlier;
+    logic       waiting, waiting_coming, cut;
+    logic       irst_hold, window_full, bit_ready;
+
+    assign window_start = (slot_next == 4'd0);
+
+    always_comb begin
+        goal = phase;
+        lock_now = 1'b0;
+        track_now = 1'b0;
+        if (window_start && scoring) begin
+            if (!lock) begin
+                if (best_score >= 10'(LOCK_SCORE) && lock_changes >= 4'(LOCK_CHANGES) && far_ok) begin
+                    lock_now = 1'b1;
+                    goal = best_phase;
+                end
+            end else if (target != phase) begin
+                goal = target;
+            end else if (step_changes >= 4'(STEP_CHANGES)) begin
+                if (11'(late_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
+                    track_now = 1'b1;
+                    goal = phase + 4'd1;
+                end else if (11'(early_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
+                    track_now = 1'b1;
+                    goal = phase - 4'd1;
+                end
+            end
+        end
+
+        distance = goal - phase;
+        later = (distance != 4'd0) && (distance <= 4'd8);
+        earlier = (distance > 4'd8);
+        phase_coming = later ? goal : (earlier ? phase - 4'd1 : phase);
+        slot_coming = sample + 4'd1 - phase_coming;
+        waiting_coming = later || (waiting && !window_start);
+    end
+
     // sequencer, auto-zero, search and data
     always_ff @(posedge lclk or posedge rst_async) begin
         if (rst_async) begin
@@ -148,6 +190,11 @@ module batrel_logic #(
             unit <= '0;
             sample <= '0;
             phase <= 4'(INIT_PHASE);
+            target <= 4'(INIT_PHASE);
+            waiting <= 1'b0;
+            cut <= 1'b0;
+            window_full <= 1'b0;
+            bit_ready <= 1'b0;
             valid_count <= '0;
             rsel <= '0;
             integ <= 1'b0;
@@ -162,7 +209,6 @@ module batrel_logic #(
             step_changes <= '0;
             dout <= 1'b0;
             dclk <= 1'b0;
-            phase_moved <= 1'b0;
         end else if (rst_sync) begin
             state <= IDLE;
         end else begin
@@ -199,15 +245,18 @@ module batrel_logic #(
                     end
 
                     // guard samples 0 and 15 are compared but dumped
-                    integ <= (slot_next >= 4'd1) && (slot_next <= 4'd14) && (valid_count >= 6'd16) && !phase_moved;
-                    slc <= (slot_next == 4'd15) && trk;
-                    phase_moved <= 1'b0;
+                    integ <= (slot_coming >= 4'd1) && (slot_coming <= 4'd14) && (valid_count >= 6'd16)
+                             && !waiting_coming;
+
+                    // slice only a window that integrated from its slot 1
+                    if (slot_coming == 4'd1) window_full <= (valid_count >= 6'd16) && !waiting_coming;
+                    slc <= (slot_coming == 4'd15) && trk && window_full && !waiting_coming;
 
                     // check the slicer trim once a symbol, in a ph2 that neither tracks nor slices
                     // The trim steps by one code after two checks that agree. It then follows a
                     // supply that was still rising at the first search, and at its flip point it
                     // moves between two neighbouring codes, one step every two symbols.
-                    az <= (slot_next == 4'(TRIM_SLOT));
+                    az <= (slot_coming == 4'(TRIM_SLOT));
                     if (az) begin
                         check_seen <= 1'b1;
                         check_last <= slice_in;
@@ -238,36 +287,22 @@ module batrel_logic #(
                         end
                     end
 
-                    // move the window only at a window start
-                    if (slot_next == 4'd0 && scoring) begin
-                        if (!lock) begin
-                            if (best_score >= 10'(LOCK_SCORE) && lock_changes >= 4'(LOCK_CHANGES) && far_ok) begin
-                                lock <= 1'b1;
-                                step_changes <= '0;
-                                if (best_phase != phase) begin
-                                    phase <= best_phase;
-                                    phase_moved <= 1'b1;
-                                end
-                            end
-                        end else if (step_changes >= 4'(STEP_CHANGES)) begin
-                            if (11'(late_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
-                                phase <= phase + 4'd1;
-                                phase_moved <= 1'b1;
-                                step_changes <= '0;
-                            end else if (11'(early_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
-                                phase <= phase - 4'd1;
-                                phase_moved <= 1'b1;
-                                step_changes <= '0;
-                            end
-                        end
-                    end
+                    // move the window
+                    if (lock_now) lock <= 1'b1;
+                    if (lock_now || track_now) target <= goal;
+                    if (lock_now || later || earlier) step_changes <= '0;
+                    phase <= phase_coming;
+                    waiting <= waiting_coming;
+                    cut <= earlier;
 
-                    // bit out, bit clock in the middle of the bit
+                    // bit out, bit clock once for each bit in the middle of the next window
                     if (slc) begin
                         dout <= slice_in;
                         dclk <= 1'b0;
-                    end else if (slot_next == 4'd8) begin
+                        bit_ready <= 1'b1;
+                    end else if (slot_coming == 4'd8 && !waiting_coming && bit_ready) begin
                         dclk <= 1'b1;
+                        bit_ready <= 1'b0;
                     end
                 end
 
@@ -281,18 +316,22 @@ module batrel_logic #(
         if (rst_async) begin
             wsel <= '0;
             trk <= 1'b0;
-            irst <= 1'b1;
+            irst_hold <= 1'b1;
         end else begin
             wsel <= '0;
             trk <= 1'b0;
-            irst <= 1'b1;
+            irst_hold <= 1'b1;
             if (state == RUN) begin
                 wsel[wrap18(6'(unit) + 6'd1)] <= 1'b1;
                 wsel[18 + ((unit + 5'd1) & 5'd1)] <= 1'b1;
-                trk <= (slot_next == 4'd15) && (valid_count >= 6'd16);
-                irst <= (slot == 4'd15) || (valid_count < 6'd17) || phase_moved;
+                trk <= (slot_next == 4'd15) && (valid_count >= 6'd16) && !waiting;
+                irst_hold <= (slot == 4'd15) || (valid_count < 6'd17) || waiting;
             end
         end
     end
+
+    // end the reset at the rising edge after a move to an earlier phase
+    // The new window integrates its slot 1 in the ph2 that follows, before the next falling edge.
+    assign irst = irst_hold && !cut;
 
 endmodule

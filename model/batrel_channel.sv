@@ -10,7 +10,9 @@ module batrel_channel #(
     parameter real OFFSET_MV = 1.0,     // sign comparator offset
     parameter real GAIN = 0.1125,       // Cs/Cf with the settling loss
     parameter real THRESHOLD_MV = 112.0,
-    parameter int  PATTERN = 0          // 0 alternating, 1 PRBS7, 2 pairs 0011
+    parameter int  PATTERN = 0,         // 0 alternating, 1 PRBS7, 2 pairs 0011
+    parameter int  STEP_SYMBOL = -1,    // first symbol after a timing step, none below 0
+    parameter int  STEP_SAMPLES = 0     // timing step in sample periods, later when positive
 ) (
     input  logic lclk,
     input  logic integ,
@@ -47,10 +49,23 @@ module batrel_channel #(
         slice_in = 1'b0;
     end
 
+    // symbol in flight at time t
+    // The step moves every edge from STEP_SYMBOL on, so symbol STEP_SYMBOL - 1 is longer or
+    // shorter by the step. The carrier stays continuous across it.
+    function automatic int symbol_at(input real t);
+        int unstepped, stepped;
+        if (t < EDGE_NS) return 0;
+        unstepped = int'($floor((t - EDGE_NS) / 1000.0));
+        if (STEP_SYMBOL < 0) return unstepped;
+        stepped = int'($floor((t - EDGE_NS - STEP_SAMPLES * 62.5) / 1000.0));
+        if (stepped >= STEP_SYMBOL) return stepped;
+        return (unstepped < STEP_SYMBOL - 1) ? unstepped : STEP_SYMBOL - 1;
+    endfunction
+
     function automatic real sample_at(input real t);
         int symbol;
         real carrier;
-        symbol = (t < EDGE_NS) ? 0 : int'($floor((t - EDGE_NS) / 1000.0));
+        symbol = symbol_at(t);
         carrier = 2.0 * PI * 0.020 * (t - EDGE_NS) + CARRIER_DEG * PI / 180.0 + (phase_state[symbol] ? PI : 0.0);
         return DATA_MV * $sin(carrier) + INTERFERER * DATA_MV * $sin(2.0 * PI * 0.001 * t + 1.0);
     endfunction
@@ -58,6 +73,14 @@ module batrel_channel #(
     function automatic bit sent(input int symbol);
         return bits[symbol];
     endfunction
+
+    // reset the integrator just after the falling clock edge too
+    // irst can fall at a rising edge after a move to an earlier phase, so a reset that starts at
+    // a falling edge is seen here and not only at the next rising edge.
+    always @(negedge lclk) begin
+        #1;
+        if (irst) integrator = 0.0;
+    end
 
     // phases around each logic clock edge, which sits in the middle of ph1
     always @(posedge lclk) begin
@@ -80,7 +103,8 @@ module batrel_channel #(
         // compare and transfer in the second half of ph2
         #33;
         sign_in = (difference + OFFSET_MV > 0.0);
-        if (integ_now) integrator += (difference < 0.0 ? -difference : difference) * GAIN;
+        if (irst) integrator = 0.0;
+        else if (integ_now) integrator += (difference < 0.0 ? -difference : difference) * GAIN;
         if (slc_now) slice_in = (held > THRESHOLD_MV);
     end
 

@@ -28,6 +28,20 @@ walk_pins() {
 echo "running the pin-order test through d_cosim"
 walk_pins; record walk_pins $?
 
+# move the window in the middle of data and read every bit on dclk
+window_moves() {
+    local folder=$root/build/moves
+    mkdir -p "$folder"
+    iverilog -g2012 -o "$folder/tb_moves" logic/batrel_logic.sv model/batrel_channel.sv tests/logic/tb_moves.sv \
+        > "$folder/iverilog.log" 2>&1 || { cat "$folder/iverilog.log"; echo "moves: iverilog failed"; return 1; }
+    vvp -n "$folder/tb_moves" > "$folder/moves.log" 2>&1 || { tail -20 "$folder/moves.log"; echo "moves: vvp failed"; return 1; }
+    grep -E ': (moves|reads|passed|FAILED|listed miss)|^summary' "$folder/moves.log"
+    grep -Eq '^summary: cases [0-9]+, passed [0-9]+, failed 0, listed misses [0-9]+$' "$folder/moves.log"
+}
+
+echo "running the window-move bench in Icarus"
+window_moves; record window_moves $?
+
 echo "running the power script's tests"
 python3 -m unittest tests/power/test_logic_power.py; record power_script $?
 
