@@ -41,7 +41,7 @@ module move_case #(
     int moves = 0, reads = 0, lost = 0, repeated = 0, wrong = 0, faults = 0;
     int first_symbol = -1, last_symbol = -1;
     string move_list = "", read_list = "", sent_list = "", error_list = "";
-    bit done = 1'b0, passed = 1'b0;
+    bit done = 1'b0, passed = 1'b0, missed = 1'b0;
 
     function automatic int signed_distance(input logic [3:0] from, input logic [3:0] to);
         logic [3:0] step;
@@ -99,7 +99,14 @@ module move_case #(
         #14;
         if (trk_now) captured = integrated;
 
-        #17.25;
+        // The transfer runs from the strobe, about 5 ns before the falling edge, to the end of ph2.
+        #12;
+        if (integ_now && irst && counted) begin
+            faults++;
+            error_list = {error_list, $sformatf(" reset-in-transfer@%0d", channel.symbol_at($realtime))};
+        end
+
+        #5.25;
         if (irst) begin
             if (integ_now && counted) begin
                 faults++;
@@ -148,6 +155,9 @@ module move_case #(
             read_list = {read_list, $sformatf("%0b", dout)};
             sent_list = {sent_list, $sformatf("%0b", channel.sent(symbol))};
             last_symbol = symbol;
+        end else if (decisions == 0) begin
+            faults++;
+            error_list = {error_list, $sformatf(" undecided-bit@%0d", symbol)};
         end
         decisions = 0;
     end
@@ -155,13 +165,15 @@ module move_case #(
     // judge the case
     initial begin
         int claimed_moved;
-        bit move_seen;
+        bit move_seen, clean;
         string claim;
         #(SYMBOLS * 1000.0);
         claimed_moved = BY_LOCK ? lock_moved : track_moved;
         move_seen = (MOVE != 0) && (claimed_moved == MOVE) && (!BY_LOCK || lock_distance == MOVE);
-        passed = move_seen && lost == 0 && repeated == 0 && wrong == 0 && faults == 0
-                 && first_symbol == FIRST && last_symbol >= SYMBOLS - 3;
+        clean = lost == 0 && repeated == 0 && wrong == 0 && faults == 0
+                && first_symbol == FIRST && last_symbol >= SYMBOLS - 3;
+        passed = move_seen && clean;
+        missed = !move_seen && clean;
         if (moves == 0) move_list = " none";
         $display("%s: moves%s", NAME, move_list);
         if (BY_LOCK) claim = "the lock decision";
@@ -178,8 +190,8 @@ module move_case #(
             $display("%s: FAILED, passes but is listed as a miss", NAME);
         else if (passed)
             $display("%s: passed", NAME);
-        else if (LISTED_MISS)
-            $display("%s: listed miss, failing as known", NAME);
+        else if (missed && LISTED_MISS)
+            $display("%s: listed miss, the claimed move is known not to happen", NAME);
         else
             $display("%s: FAILED", NAME);
         done = 1'b1;
@@ -222,7 +234,7 @@ module tb_moves;
     `define VERDICT(c) \
         if (!c.done) failed++; \
         else if (c.passed && !c.LISTED_MISS) passed++; \
-        else if (!c.passed && c.LISTED_MISS) misses++; \
+        else if (c.missed && c.LISTED_MISS) misses++; \
         else failed++;
 
     initial begin
