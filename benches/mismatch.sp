@@ -9,24 +9,22 @@ Batrel receiver at 30 mV with mismatch
 
 .control
 set xtrtol=7
-save v(dout) v(xrx.int_p) v(xrx.int_n) v(xrx.trk) v(xrx.th_p) v(xrx.th_n) v(vdd)
+save v(dout) v(dclk) v(xrx.int_p) v(xrx.int_n) v(xrx.trk) v(xrx.th_p) v(xrx.th_n) v(vdd)
++ v(xrx.integ) v(xrx.ph1e) v(shift_level)
 + v(xrx.t0) v(xrx.t1) v(xrx.t2) v(xrx.t3) v(xrx.t4)
 echo "mismatch: running 6.55 us from enable"
 tran 1n 6.55u
 echo "mismatch: transient done"
 rusage cputime
 
-* read each bit in the middle of its decision
-meas tran supply find v(vdd) at=1u
-let half = supply/2
-meas tran bit2 find v(dout) at=3.5u
-meas tran bit3 find v(dout) at=4.5u
-meas tran bit4 find v(dout) at=5.5u
-meas tran bit5 find v(dout) at=6.5u
-let correct = (bit2 lt half) + (bit3 lt half) + (bit4 gt half) + (bit5 gt half)
-echo "correct_bits = $&correct"
+* bits of symbols 2 to 5
+compose sent values 0 0 0 0 1 1
+let first_symbol = 2
+let last_symbol = 5
 
 * take the integrator level where the slicer stops tracking it
+meas tran supply find v(vdd) at=1u
+let half = supply/2
 let level = v(xrx.int_p) - v(xrx.int_n)
 meas tran end2 when v(xrx.trk)=$&half fall=1 td=2.5u
 meas tran end3 when v(xrx.trk)=$&half fall=1 td=3.5u
@@ -66,4 +64,5 @@ meas tran trim4 find v(xrx.t4) at=2u
 let trim_code = (trim0 gt half) + 2*(trim1 gt half) + 4*(trim2 gt half) + 8*(trim3 gt half) + 16*(trim4 gt half)
 echo "trim_code = $&trim_code"
 .endc
+.include read_bits.sp
 .end

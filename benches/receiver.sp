@@ -9,27 +9,21 @@ Batrel receiver, acquisition from enable at 100 mV
 
 .control
 set xtrtol=7
-save v(dout) v(xrx.int_p) v(xrx.int_n) v(xrx.trk) v(xrx.ready) v(xrx.th_p) v(xrx.th_n) v(vdd)
+save v(dout) v(dclk) v(xrx.int_p) v(xrx.int_n) v(xrx.trk) v(xrx.ready) v(xrx.th_p) v(xrx.th_n) v(vdd)
++ v(xrx.integ) v(xrx.ph1e) v(shift_level)
 echo "receiver: running 10.55 us from enable"
 tran 1n 10.55u
 echo "receiver: transient done"
 rusage cputime
 
-* read each bit in the middle of its decision
-meas tran supply find v(vdd) at=1u
-let half = supply/2
-meas tran bit2 find v(dout) at=3.5u
-meas tran bit3 find v(dout) at=4.5u
-meas tran bit4 find v(dout) at=5.5u
-meas tran bit5 find v(dout) at=6.5u
-meas tran bit6 find v(dout) at=7.5u
-meas tran bit7 find v(dout) at=8.5u
-meas tran bit8 find v(dout) at=9.5u
-meas tran bit9 find v(dout) at=10.5u
-let correct = (bit2 lt half) + (bit3 gt half) + (bit4 gt half) + (bit5 lt half) + (bit6 gt half) + (bit7 lt half) + (bit8 lt half) + (bit9 gt half)
-echo "correct_bits = $&correct"
+* bits of symbols 2 to 9
+compose sent values 0 0 0 1 1 0 1 0 0 1
+let first_symbol = 2
+let last_symbol = 9
 
 * take the integrator level where the slicer stops tracking it
+meas tran supply find v(vdd) at=1u
+let half = supply/2
 let level = v(xrx.int_p) - v(xrx.int_n)
 meas tran end2 when v(xrx.trk)=$&half fall=1 td=2.5u
 meas tran end3 when v(xrx.trk)=$&half fall=1 td=3.5u
@@ -77,4 +71,5 @@ meas tran ready_at when v(xrx.ready)=$&half rise=1
 let ready_ns = ready_at*1e9
 echo "ready_ns = $&ready_ns"
 .endc
+.include read_bits.sp
 .end

@@ -14,7 +14,9 @@
 * fall in these runs (32.06, 31.89 and 31.59 ns) takes back 1.3 and adds 2.1, which leaves 6.6 deg
 * at ss and 0.6 at ff. At ss the data and interferer swing slows the unit's sampling switches beyond
 * their small-signal lag, which an AC figure cannot show.
-.param carrier_deg = {vdd < 1.75 ? -17 : (vdd > 1.85 ? -45 : -34)}
+* The clock starts 12.5 ns after enable, a quarter of a carrier period, so each fitted phase less
+* 90 deg keeps the samples on the same crossings.
+.param carrier_deg = {vdd < 1.75 ? -107 : (vdd > 1.85 ? -135 : -124)}
 .param interferer_gain = 3.98
 
 * integrate by Gear's method
@@ -23,20 +25,38 @@
 * agreed with a trapezoidal run at the default tolerance on every decision and trim code within 2.
 .option method=gear
 
+* solve by KLU
+* On a 2 us slice at tt, KLU took 204 to 218 CPU s against 280 s for Sparse 1.3, with the integrator
+* level equal within 1 uV.
+.option klu
+
 vdd vdd 0 {vdd}
 
-* clock through 50 Ohm, 1 ns edges
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+* clock through 50 Ohm, 1 ns edges, starting 12.5 ns after enable
+* ready rises 57, 81 and 112 ns after enable at ff, tt and ss. With the clock started at enable the
+* logic clock rose 0.3 ns before ready at tt, so the window at tt hung on a fraction of a nanosecond.
+* Started 12.5 ns later, every corner's ready sits 12 ns or more from a logic clock edge.
+vclk clk_src 0 pulse(0 {vdd} 12.5n 1n 1n 30.25n 62.5n)
 rclk clk_src clk16 50
 
 * enable at t = 0, or hold power-down
 vpd pd_src 0 pwl(0 {vdd} 1n {pd_after})
 rpd pd_src pd 50
 
+* symbol edges at ss, ff and tt, placed from each corner's first window
+* The logic leaves reset on the first logic clock edge after ready, one period later at ss than at
+* tt and ff. Each corner's edges sit on clock periods so that the window's guard slot takes the
+* last sample before the edge and its first integrated slot the first sample after it. The deck
+* prints first_window_offset, -1 when that holds.
+.param edge_shift_ns = {vdd < 1.75 ? 12.5 : (vdd > 1.85 ? -50 : -50)}
+.param edge = {edge_shift_ns*1n}
+vshift shift_level 0 {edge_shift_ns}
+
 * phase state, switched at each symbol edge
-vstate state 0 pwl(0 {s0} 0.999u {s0} 1u {s1} 1.999u {s1} 2u {s2} 2.999u {s2} 3u {s3} 3.999u {s3}
-+ 4u {s4} 4.999u {s4} 5u {s5} 5.999u {s5} 6u {s6} 6.999u {s6} 7u {s7} 7.999u {s7}
-+ 8u {s8} 8.999u {s8} 9u {s9} 9.999u {s9} 10u {s10} 12u {s10})
+vstate state 0 pwl(0 {s0} {0.999u+edge} {s0} {1u+edge} {s1} {1.999u+edge} {s1} {2u+edge} {s2} {2.999u+edge} {s2}
++ {3u+edge} {s3} {3.999u+edge} {s3} {4u+edge} {s4} {4.999u+edge} {s4} {5u+edge} {s5} {5.999u+edge} {s5}
++ {6u+edge} {s6} {6.999u+edge} {s6} {7u+edge} {s7} {7.999u+edge} {s7} {8u+edge} {s8} {8.999u+edge} {s8}
++ {9u+edge} {s9} {9.999u+edge} {s9} {10u+edge} {s10} 12u {s10})
 
 * data on the carrier plus the interferer at its peak at enable, 500 Ohm a side
 bdata data 0 v = {data_mv*1e-3}*v(state)*sin(2*pi*20e6*time + {carrier_deg}*pi/180)

@@ -66,6 +66,15 @@ Carrier phase off the zero crossings
 Carrier phase at ss
    The ss and ff carrier phases were first derived from tt by the preamp's phase at 20 MHz and the fall of ph1e, and a 2.1 us receiver run at ss then read the zero samples of a flipped symbol at 45 to 48 mV against peaks of 225 to 245 mV, 11 degrees off the crossings. The plate-A sampling switches are weak at the preamp's 1.14 V output, so the voltage across a unit's capacitors lags the preamp by 10.4 degrees at ss, 4.8 at tt and 2.8 at ff, and at ss the 100 mV data and the +12 dB interferer slow them by a further 2 to 7.5 degrees, depending on the interferer's level. Each corner's phase is now fitted from the zero and peak samples on bus P in 2.1 us receiver runs and confirmed by a second run: -17 degrees at ss, -34 at tt and -45 at ff. A change to the clock generator moved the receiver's ph1e fall by 0.24 ns at tt (1.7 degrees of carrier), so the phases are read again after any change to the clock generator or the sampling switches.
 
+First window off the premise
+   A 300 mV run at tt read every 0 after a 1 at about 276 mV and 3 of 8 bits wrong, and at ff the 0 levels at 100 mV sat 11.6 mV under the threshold. The rig's symbol edges were fixed while the logic's first window follows the corner's ready, so each corner's window sat at a different distance from the edge, and the first integrated slot could take a pair from the previous symbol or the high-pass tail of a flip. The rig now places each corner's edges from that corner's first window, and the deck prints first_window_offset, the window's start against the first sample after the edge. At -1 the guard slot takes the last sample before the edge and the first integrated slot the first sample after it (2.45 us runs at tt, ss and ff, ``out_probe3``).
+
+Window at tt hanging on a fraction of a nanosecond
+   With the clock started at enable, ready rose at 81.3 ns at tt and the logic clock 0.3 ns before it (run ``probe2``, tt), so the synchroniser released the logic a whole period later or not depending on sub-nanosecond timing. Two runs of the same deck could then place the window one sample apart, and a mismatch sample could move it. The rig now starts the clock 12.5 ns after enable, a quarter of a carrier period, and takes 90 degrees off each corner's carrier phase, so the samples sit on the same crossings and ready is 12 ns or more from a logic clock edge at tt, ss and ff.
+
+Second decision after a window move
+   At ff with 200 mV of data, lock rose at 9.892 us at the window start just after symbol 9 was decided, and the lock decision moved the window two samples later. The new phase put the window back in its slots 14 and 15, so trk rose again and the slicer decided a window with nothing integrated. dout fell at 10.017 us, and bit 9 read on dclk was 0. A move to an earlier phase started the new window in slot 1 or later, and the logic sliced it with 9 to 12 of its 14 samples. A move to a later phase now waits for the new window's own slot 0, with the integrator held in reset and no track, slice or bit clock. A move to an earlier phase is taken one sample a window. The old window's slot 15 then serves as the new window's slot 0, both windows keep their 14 samples, and irst ends at the next rising edge of the logic clock so that slot 1 is integrated. That reset lasts half a period. A window that did not integrate from its slot 1 is not sliced, which also drops the partial first window after start-up, and dclk rises once after each slice. On the sampled-signal model, ``tb_moves`` moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking (one sample each way). It reads every bit on dclk and checks that each slice had 14 integrated samples. Before the fix every case failed, and the case with alternating data and a move of two samples later read bit 9 as 0, as the receiver did. After it, no case loses, repeats or misreads a bit.
+
 Comparisons in the control language
    ``let correct = (bit2 < half) + ...`` in a control section made ngspice read ``<`` and ``>`` as redirections, so the bench printed no bit count after an 8-minute run. The deck uses the operators ``lt`` and ``gt``.
 
