@@ -9,13 +9,13 @@ Batrel active power, analog blocks on transistors
 .control
 set xtrtol=7
 save v(vdd) i(vdd)
-echo "power: running 3 us from enable"
-tran 1n 3u
+echo "power: running 2.6 us from enable"
+tran 1n 2.6u
 echo "power: transient done"
 rusage cputime
 
-* average over whole symbols once the receiver runs
-meas tran supply_a avg i(vdd) from=1u to=3u
+* average over one whole symbol once the array integrates, from 1.6 us
+meas tran supply_a avg i(vdd) from=1.6u to=2.6u
 meas tran supply find v(vdd) at=2u
 let analog_mw = -supply_a*supply*1000
 let analog_ua = -supply_a*1e6

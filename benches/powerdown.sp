@@ -4,7 +4,7 @@ Batrel power-down current
 * Each receiver block draws its supply through a sense resistor of its own.
 
 .param data_mv = 100
-.param carrier_deg = -34
+.param carrier_deg = -124
 .param interferer_gain = 3.98
 .include ../circuits/receiver.spice
 .include $ROOT/build/logic/batrel_pins.cells.spice
@@ -29,7 +29,7 @@ rsense_mux vdd vdd_mux 1
 rsense_drivers vdd vdd_drivers 1
 
 * drive the pins as the receiver rig does, with pd held high
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vclk clk_src 0 pulse(0 {vdd} 12.5n 1n 1n 30.25n 62.5n)
 rclk clk_src clk16 50
 vpd pd_src 0 {vdd}
 rpd pd_src pd 50
@@ -70,18 +70,18 @@ set xtrtol=7
 save v(vdd) i(vdd) i(vcells) v(lclk) v(ready) v(sign) v(slice)
 + v(vdd_bias) v(vdd_clock) v(vdd_preamp) v(vdd_array) v(vdd_sign)
 + v(vdd_chopper) v(vdd_integrator) v(vdd_slicer) v(vdd_mux) v(vdd_drivers)
-echo "powerdown: running 500 ns with pd high"
-tran 1n 500n
+echo "powerdown: running 250 ns with pd high"
+tran 1n 250n
 echo "powerdown: transient done"
 
 * give no figure from a transient that stopped early
 let reached = time[length(time)-1]
-if reached < 4.99e-7
+if reached < 2.49e-7
   echo "powerdown: the transient stopped at $&reached s, no figures"
 else
-* average over four whole clock periods
-  meas tran analog_a avg i(vdd) from=250n to=500n
-  meas tran cells_a avg i(vcells) from=250n to=500n
+* average over two whole clock periods
+  meas tran analog_a avg i(vdd) from=125n to=250n
+  meas tran cells_a avg i(vcells) from=125n to=250n
   let analog_ua = -analog_a*1e6
   let logic_ua = -cells_a*1e6
   let pd_ua = analog_ua + logic_ua
@@ -97,16 +97,16 @@ else
   let slicer_drop = v(vdd) - v(vdd_slicer)
   let mux_drop = v(vdd) - v(vdd_mux)
   let drivers_drop = v(vdd) - v(vdd_drivers)
-  meas tran bias_a avg bias_drop from=250n to=500n
-  meas tran clock_a avg clock_drop from=250n to=500n
-  meas tran preamp_a avg preamp_drop from=250n to=500n
-  meas tran array_a avg array_drop from=250n to=500n
-  meas tran sign_a avg sign_drop from=250n to=500n
-  meas tran chopper_a avg chopper_drop from=250n to=500n
-  meas tran integrator_a avg integrator_drop from=250n to=500n
-  meas tran slicer_a avg slicer_drop from=250n to=500n
-  meas tran mux_a avg mux_drop from=250n to=500n
-  meas tran drivers_a avg drivers_drop from=250n to=500n
+  meas tran bias_a avg bias_drop from=125n to=250n
+  meas tran clock_a avg clock_drop from=125n to=250n
+  meas tran preamp_a avg preamp_drop from=125n to=250n
+  meas tran array_a avg array_drop from=125n to=250n
+  meas tran sign_a avg sign_drop from=125n to=250n
+  meas tran chopper_a avg chopper_drop from=125n to=250n
+  meas tran integrator_a avg integrator_drop from=125n to=250n
+  meas tran slicer_a avg slicer_drop from=125n to=250n
+  meas tran mux_a avg mux_drop from=125n to=250n
+  meas tran drivers_a avg drivers_drop from=125n to=250n
   let bias_ua = bias_a*1e6
   let clock_generator_ua = clock_a*1e6
   let preamp_ua = preamp_a*1e6
@@ -143,10 +143,10 @@ else
   end
 
 * print the highest level of each logic input in power-down
-  meas tran lclk_max max v(lclk) from=250n to=500n
-  meas tran ready_max max v(ready) from=250n to=500n
-  meas tran sign_max max v(sign) from=250n to=500n
-  meas tran slice_max max v(slice) from=250n to=500n
+  meas tran lclk_max max v(lclk) from=125n to=250n
+  meas tran ready_max max v(ready) from=125n to=250n
+  meas tran sign_max max v(sign) from=125n to=250n
+  meas tran slice_max max v(slice) from=125n to=250n
   echo "lclk_max_v = $&lclk_max"
   echo "ready_max_v = $&ready_max"
   echo "sign_max_v = $&sign_max"

@@ -57,7 +57,7 @@ def logic_watts(root, folder, corner):
     if not netlist.exists():
         raise FileNotFoundError(f"{netlist} is missing; run make first")
 
-    # gate-level activity over the same 3 us
+    # gate-level activity over the same 2.6 us
     models = KIT / "verilog"
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "activity",
          str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(netlist),

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module tb_activity;
-    parameter real RUN_NS = 3000.0;
+    parameter real RUN_NS = 2600.0;
 
     localparam real T = 62.5;
 
