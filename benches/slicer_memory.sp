@@ -84,7 +84,7 @@ xslice vdd 0 int_p int_n th_p th_n vcm ph1 ph1e ph2 strobe trk slc az t0 t1 t2 t
 cq q 0 5f
 cqb qb 0 5f
 
-.save v(vdd) v(ph1e) v(q) v(vcm) v(xslice.top_p) v(xslice.top_n)
+.save v(vdd) v(ph1e) v(q) v(vcm) v(th_p) v(th_n) v(xslice.top_p) v(xslice.top_n)
 
 * tighten the tolerance for millivolt residues
 .options reltol=1e-4
@@ -92,10 +92,13 @@ cqb qb 0 5f
 
 .control
 run
+let supply = 1e9
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 let failed = 0
-let wrong = 0
+if supply > 1e8
+  let failed = failed + 1
+end
 
 * Read each decision in slot 0, after its strobe and before the next one
 echo "slicer_memory: reading the four decisions"
@@ -126,6 +129,7 @@ echo "slicer_memory: reading the top plates where the second tracks are released
 let top = v(xslice.top_p) - v(xslice.top_n)
 let top_p = v(xslice.top_p) - v(vcm)
 let top_n = v(xslice.top_n) - v(vcm)
+let taps = v(th_p) - v(th_n)
 let one_residue = 1e9
 let one_residue_p = 1e9
 let one_residue_n = 1e9
@@ -135,10 +139,12 @@ let zero_residue_n = 1e9
 meas tran one_residue find top when v(ph1e)=$&half fall=19
 meas tran one_residue_p find top_p when v(ph1e)=$&half fall=19
 meas tran one_residue_n find top_n when v(ph1e)=$&half fall=19
+let threshold = 1e9
+meas tran threshold find taps when v(ph1e)=$&half fall=19
 meas tran zero_residue find top when v(ph1e)=$&half fall=51
 meas tran zero_residue_p find top_p when v(ph1e)=$&half fall=51
 meas tran zero_residue_n find top_n when v(ph1e)=$&half fall=51
-if one_residue > 1e8 | one_residue_p > 1e8 | one_residue_n > 1e8
+if one_residue > 1e8 | one_residue_p > 1e8 | one_residue_n > 1e8 | threshold > 1e8
   let failed = failed + 1
 end
 if zero_residue > 1e8 | zero_residue_p > 1e8 | zero_residue_n > 1e8
@@ -152,6 +158,7 @@ let one_residue_n_mv = 1e3*one_residue_n
 let zero_residue_mv = 1e3*zero_residue
 let zero_residue_p_mv = 1e3*zero_residue_p
 let zero_residue_n_mv = 1e3*zero_residue_n
+let threshold_mv = 1e3*threshold
 let residue_worst_mv = one_residue_mv
 if abs(zero_residue_mv) gt abs(one_residue_mv)
   let residue_worst_mv = zero_residue_mv
@@ -166,6 +173,7 @@ else
   echo "zero_first_decision = $&zero_first"
   echo "zero_second_decision = $&zero_second"
   echo "wrong_decisions = $&wrong"
+  echo "threshold_mv = $&threshold_mv"
   echo "one_residue_mv = $&one_residue_mv"
   echo "one_residue_p_mv = $&one_residue_p_mv"
   echo "one_residue_n_mv = $&one_residue_n_mv"
