@@ -81,8 +81,9 @@ cbp_p bot_p vss 10f ; bottom-plate parasitic
 cbp_n bot_n vss 10f
 
 * reset the top plates straight to vcm while tracking and auto-zeroing
-* The comparator's own reset reaches them through its sample switch as well, two low-Vt nfets in
-* series that at ss take over 10 ns to settle a step of a few mV near vcm.
+* The comparator's own reset reaches them only through its always-on sample switch, two low-Vt nfets
+* in series that sit near cut-off at ss and 1.7 V. That path alone left 3 mV on the top plates at the
+* ph1e fall after a track 20 mV from the threshold.
 xmtr1 top_p early vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtr2 top_p early_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtr3 top_n early vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
