@@ -2,6 +2,7 @@
 
 BUILD := build
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 LOGIC := logic/batrel_logic.sv logic/batrel_pins.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -15,9 +16,9 @@ cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pi
 test -s $@
 endef
 
-.PHONY: all logic walk synth test signoff check search crossings clean
+.PHONY: all logic walk synth layout layout-png test signoff check search crossings clean
 
-all: logic walk synth
+all: logic walk synth layout
 
 # logic for d_cosim inside ngspice, built by Verilator
 logic: $(BUILD)/logic/batrel_pins.so
@@ -41,6 +42,17 @@ $(BUILD)/logic/batrel_pins.synth.v $(BUILD)/logic/batrel_pins.flat.v &: $(LOGIC)
 
 $(BUILD)/logic/batrel_pins.cells.spice: $(BUILD)/logic/batrel_pins.flat.v scripts/cells_spice.py
 	python3 scripts/cells_spice.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# the sampling array's layout, drawn by its script with klayout.db
+layout: $(BUILD)/layout/sc_array.gds
+
+$(BUILD)/layout/sc_array.gds: scripts/sc_array_layout.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+# the picture of the array in the documents, committed
+layout-png: $(BUILD)/layout/sc_array.gds
+	$(PYTHON_EXE) scripts/sc_array_layout.py --png doc/sc_array_layout.png $<
 
 # the project's own tests
 test: all

@@ -71,10 +71,4 @@ xu17 vdd vss pre_p pre_n bus_n bus_p vcm w17 r17 ph1 ph1e ph2 sc_unit
 xu18 vdd vss pre_p pre_n bus_p bus_n vcm w18 r18 ph1 ph1e ph2 sc_unit
 xu19 vdd vss pre_p pre_n bus_p bus_n vcm w19 r19 ph1 ph1e ph2 sc_unit
 
-* bus P and preamp wiring, about 300 um of met2 each along the units
-* The switches and the comparator add about 14 fF a side, so bus P carries about 44 fF.
-cbus_p bus_p vss 30f
-cbus_n bus_n vss 30f
-cpre_p pre_p vss 30f
-cpre_n pre_n vss 30f
 .ends sc_array

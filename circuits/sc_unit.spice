@@ -58,6 +58,4 @@ mtrp_n b_n sharb bus_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as
 * sampling capacitors, 50 fF, plate B on the top plate
 xcs_p b_p a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_n b_n a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cba_p a_p vss 5f ; bottom-plate parasitic, about 10%
-cba_n a_n vss 5f
 .ends sc_unit

@@ -1,0 +1,426 @@
+# Batrel sampling array layout
+import sys
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met1_label": (68, 5), "met2_label": (69, 5),
+}
+
+PITCH = 1.8          # device slot
+TRACK = 0.5          # met1 track pitch
+BAND = 24.0          # two site rows, one logic tile
+ROW = 12.0
+BANDS = 10
+CHANNEL_PITCH = 0.7  # met3 verticals
+SLOT_BASE, SLOT_PITCH = 6.1, 0.64   # met4 slots above each capacitor row
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, name, x, y, half):
+    box(cell, name, x - half, y - half, x + half, y + half)
+
+
+# vias, each with its landing pads
+def via1(cell, x, y):
+    square(cell, "via1", x, y, 0.075)
+    square(cell, "met1", x, y, 0.16)
+    square(cell, "met2", x, y, 0.16)
+
+
+def via2(cell, x, y, pad=0.19):
+    square(cell, "via2", x, y, 0.1)
+    square(cell, "met2", x, y, 0.185)
+    square(cell, "met3", x, y, pad)
+
+
+def via3(cell, x, y, pad=0.19):
+    square(cell, "via3", x, y, 0.1)
+    square(cell, "met3", x, y, pad)
+    square(cell, "met4", x, y, 0.17)
+
+
+def hwire(cell, name, y, x1, x2, width):
+    box(cell, name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(cell, name, x, y1, y2, width):
+    box(cell, name, x - width / 2, y1, x + width / 2, y2)
+
+
+def contact_to_met2(cell, x, y):
+    square(cell, "mcon", x, y, 0.085)
+    box(cell, "li1", x - 0.085, y - 0.18, x + 0.085, y + 0.18)
+    via1(cell, x, y)
+
+
+def transistor(cell, x, y, kind, w, l):
+    """Draws one MOSFET with its gate at x and its diffusion from y; returns the
+    (x, y) of the source, gate and drain pins on met2."""
+    half = l / 2
+    contact_x = half + 0.055 + 0.085
+    reach = half + 0.055 + 0.17 + 0.06
+    box(cell, "diff", x - reach, y, x + reach, y + w)
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    box(cell, implant, x - reach - 0.125, y - 0.125, x + reach + 0.125, y + w + 0.125)
+    if kind.endswith("l"):
+        box(cell, "lvtn", x - half - 0.18, y - 0.18, x + half + 0.18, y + w + 0.18)
+
+    # gate and its contact above the diffusion
+    gate_y = y + w + 0.4
+    box(cell, "poly", x - half, y - 0.13, x + half, gate_y)
+    box(cell, "poly", x - max(half, 0.135), gate_y - 0.165, x + max(half, 0.135), gate_y + 0.165)
+    square(cell, "licon", x, gate_y, 0.085)
+    square(cell, "npc", x, gate_y, 0.185)
+    contact_to_met2(cell, x, gate_y)
+
+    # source and drain contacts, jogged out on li1 to their pins
+    count = max(1, int((w - 0.08 + 0.17) / 0.34 + 1e-6))
+    span = 0.34 * count - 0.17
+    first = y + (w - span) / 2
+    pins = []
+    for side in (-1, 1):
+        column = x + side * contact_x
+        for index in range(count):
+            square(cell, "licon", column, first + 0.085 + 0.34 * index, 0.085)
+        box(cell, "li1", column - 0.085, first - 0.08, column + 0.085, first + span + 0.08)
+        pin_x = x + side * max(0.6, contact_x + 0.36)
+        pin_y = first + 0.085
+        box(cell, "li1", min(column, pin_x) - 0.085, pin_y - 0.085, max(column, pin_x) + 0.085, pin_y + 0.085)
+        contact_to_met2(cell, pin_x, pin_y)
+        pins.append((pin_x, pin_y))
+    return pins[0], (x, gate_y), pins[1]
+
+
+def tap(cell, x, y, kind):
+    """Draws a substrate (ptap) or well (ntap) tie; returns its met2 pin."""
+    box(cell, "tap", x - 0.25, y, x + 0.25, y + 0.5)
+    box(cell, "psdm" if kind == "ptap" else "nsdm", x - 0.375, y - 0.125, x + 0.375, y + 0.625)
+    square(cell, "licon", x, y + 0.25, 0.085)
+    contact_to_met2(cell, x, y + 0.25)
+    return (x, y + 0.25)
+
+
+def row_of_devices(cell, devices, tracks, base_y):
+    """Places devices left to right, one slot each, and joins every pin to its
+    net's met1 track with a met2 stub. devices: (kind, w, l, source, gate, drain)
+    or (tap kind, net) or None for an empty slot. Returns the x span of each track."""
+    spans = {}
+    nwell = []
+    x = PITCH / 2
+    for device in devices:
+        if device is None:
+            x += PITCH
+            continue
+        if device[0] in ("ptap", "ntap"):
+            pins = [(tap(cell, x, base_y, device[0]), device[1])]
+            if device[0] == "ntap":
+                nwell += [(x - 0.25, base_y + 0.5), (x + 0.25, base_y + 0.5)]
+        else:
+            kind, w, l, source, gate, drain = device
+            pin_source, pin_gate, pin_drain = transistor(cell, x, base_y, kind, w, l)
+            pins = [(pin_source, source), (pin_gate, gate), (pin_drain, drain)]
+            if kind.startswith("p"):
+                reach = l / 2 + 0.285
+                nwell.append((x - reach, base_y + w))
+                nwell.append((x + reach, base_y + w))
+        for (pin_x, pin_y), net in pins:
+            track_y = tracks[net]
+            vwire(cell, "met2", pin_x, pin_y - 0.16, track_y + 0.16, 0.26)
+            via1(cell, pin_x, track_y)
+            low, high = spans.get(net, (pin_x, pin_x))
+            spans[net] = (min(low, pin_x), max(high, pin_x))
+        x += PITCH
+    if nwell:
+        left = min(point[0] for point in nwell) - 0.18
+        right = max(point[0] for point in nwell) + 0.18
+        top = max(point[1] for point in nwell) + 0.18
+        box(cell, "nwell", left, base_y - 0.18, right, top)
+    for net, (low, high) in spans.items():
+        hwire(cell, "met1", tracks[net], low - 0.16, high + 0.16, 0.26)
+    return spans, x - PITCH / 2
+
+
+# one unit's logic: select drivers, the local gates, plate A sampling and short
+LOGIC_NETS = ["vss", "vdd", "pre_p", "pre_n", "ph1", "ph1e", "ph2", "a_p", "a_n",
+              "clamp", "clampb", "share", "sharb", "samp", "sampb", "g1a", "g2a", "g3a",
+              "w", "r", "wn", "rn"]
+LOGIC_TRACK = {net: 3.3 + TRACK * index for index, net in enumerate(LOGIC_NETS)}
+LOGIC_DEVICES = [
+    ("ptap", "vss"),
+    ("n", 0.42, 0.15, "vss", "wn", "w"),
+    ("n", 0.42, 0.15, "vss", "rn", "r"),
+    ("n", 0.42, 0.15, "vss", "w", "g1a"),
+    ("n", 0.42, 0.15, "g1a", "ph1", "sampb"),
+    ("n", 0.42, 0.15, "vss", "sampb", "samp"),
+    ("n", 0.42, 0.15, "vss", "w", "g2a"),
+    ("n", 0.42, 0.15, "g2a", "ph1e", "clampb"),
+    ("n", 0.84, 0.15, "vss", "clampb", "clamp"),
+    ("n", 0.42, 0.15, "vss", "r", "g3a"),
+    ("n", 0.42, 0.15, "g3a", "ph2", "sharb"),
+    ("n", 0.42, 0.15, "vss", "sharb", "share"),
+    ("n", 1.0, 0.15, "pre_p", "samp", "a_p"),
+    ("n", 1.0, 0.15, "pre_n", "samp", "a_n"),
+    ("ptap", "vss"),
+    None,
+    ("ntap", "vdd"),
+    ("p", 0.84, 0.15, "vdd", "wn", "w"),
+    ("p", 0.84, 0.15, "vdd", "rn", "r"),
+    ("p", 0.42, 0.15, "vdd", "w", "sampb"),
+    ("p", 0.42, 0.15, "vdd", "ph1", "sampb"),
+    ("p", 0.84, 0.15, "vdd", "sampb", "samp"),
+    ("p", 0.42, 0.15, "vdd", "w", "clampb"),
+    ("p", 0.84, 0.15, "vdd", "ph1e", "clampb"),
+    ("p", 1.68, 0.15, "vdd", "clampb", "clamp"),
+    ("p", 0.42, 0.15, "vdd", "r", "sharb"),
+    ("p", 0.42, 0.15, "vdd", "ph2", "sharb"),
+    ("p", 0.84, 0.15, "vdd", "sharb", "share"),
+    ("p", 1.0, 0.15, "pre_p", "sampb", "a_p"),
+    ("p", 1.0, 0.15, "pre_n", "sampb", "a_n"),
+    ("p", 1.0, 0.15, "a_n", "sharb", "a_p"),
+    ("ntap", "vdd"),
+]
+
+# plate B switches of one capacitor: clamp to vcm and share to bus P
+SITE_NETS = ["b", "bus", "vcm", "vss", "vdd", "clamp", "clampb", "share", "sharb"]
+SITE_TRACK = {net: 5.3 + TRACK * index for index, net in enumerate(SITE_NETS)}
+SITE_DEVICES = [
+    ("ptap", "vss"),
+    ("nl", 2.0, 0.15, "vcm", "clamp", "b"),
+    ("nl", 0.5, 0.15, "bus", "share", "b"),
+    None,
+    ("pl", 0.42, 0.35, "bus", "sharb", "b"),
+    ("p", 4.0, 0.15, "vcm", "clampb", "b"),
+    ("ntap", "vdd"),
+]
+SITE_OFFSET = 1.2    # device row start inside the site cell, after the plate B drop
+SITE_DROPS = 14.4    # first drop from a met4 slot, inside the site cell
+SITE_WIDTH = 17.6
+
+
+def make_logic():
+    cell = layout.create_cell("sc_unit_logic")
+    spans, width = row_of_devices(cell, LOGIC_DEVICES, LOGIC_TRACK, 0.4)
+    return cell, spans, width
+
+
+def make_site():
+    cell = layout.create_cell("sc_site")
+    inner = layout.create_cell("sc_site_devices")
+    spans, width = row_of_devices(inner, SITE_DEVICES, SITE_TRACK, 0.4)
+    cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(SITE_OFFSET, 0)))
+    # tracks run the whole cell so that drops and spines reach them
+    for net in SITE_NETS[1:]:
+        hwire(cell, "met1", SITE_TRACK[net], 0.4, SITE_WIDTH, 0.26)
+    low, high = spans["b"]
+    hwire(cell, "met1", SITE_TRACK["b"], 0.44, SITE_OFFSET + high + 0.16, 0.26)
+    # plate B drop from the top plate tab on met4 down to the b track
+    via3(cell, 0.6, 1.0, pad=0.25)
+    via2(cell, 0.6, 1.0, pad=0.25)
+    vwire(cell, "met2", 0.6, 1.0, SITE_TRACK["b"], 0.3)
+    via1(cell, 0.6, SITE_TRACK["b"])
+    return cell
+
+
+class Side:
+    """Draws into the top cell in the left half's coordinates, mirrored about
+    x_centre for the right half."""
+
+    def __init__(self, cell, side, centre):
+        self.cell, self.side, self.centre = cell, side, centre
+
+    def x(self, x):
+        return x if self.side == 0 else 2 * self.centre - x
+
+    def box(self, name, x1, y1, x2, y2):
+        box(self.cell, name, self.x(x1), y1, self.x(x2), y2)
+
+    def square(self, name, x, y, half):
+        square(self.cell, name, self.x(x), y, half)
+
+    def hwire(self, name, y, x1, x2, width):
+        hwire(self.cell, name, y, self.x(x1), self.x(x2), width)
+
+    def vwire(self, name, x, y1, y2, width):
+        vwire(self.cell, name, self.x(x), min(y1, y2), max(y1, y2), width)
+
+    def via(self, number, x, y, **pad):
+        (via1, via2, via3)[number - 1](self.cell, self.x(x), y, **pad)
+
+    def place(self, cell, x, y):
+        trans = db.DTrans(x, y) if self.side == 0 else db.DTrans(db.DTrans.M90, self.x(x), y)
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def label(self, text, name, x, y):
+        self.cell.shapes(layer[name]).insert(db.DText(text, db.DTrans(self.x(x), y)))
+
+
+def capacitor(draw, cx, cy, plate_a=None):
+    """Draws one 5 um x 5 um MIM capacitor with capm from (cx, cy). plate_a: 'left'
+    for a via2 landing on the logic side, a y for an arm up to a met4 slot on the
+    site side, or 'dummy' to tie the top plate to the bottom plate."""
+    draw.box("capm", cx, cy, cx + 5, cy + 5)
+    draw.box("met3", cx - 0.14, cy - 0.14, cx + 5.14, cy + 5.14)
+    draw.box("met4", cx, cy, cx + 5, cy + 5)
+    for i in range(4):
+        for j in range(4):
+            draw.square("via3", cx + 0.7 + 1.2 * i, cy + 0.7 + 1.2 * j, 0.1)
+    if plate_a == "left":
+        draw.box("met3", cx - 0.8, cy - 0.14, cx, cy + 5.14)
+        draw.via(2, cx - 0.5, cy + 2.6)
+    elif plate_a == "dummy":
+        draw.box("met4", cx + 5, cy + 2.2, cx + 5.5, cy + 2.8)
+        draw.square("via3", cx + 5.3, cy + 2.5, 0.1)
+    elif plate_a is not None:
+        draw.box("met3", cx + 5, cy - 0.14, cx + 5.8, plate_a + 0.25)
+        draw.via(3, cx + 5.5, plate_a)
+
+
+def main(path):
+    top = layout.create_cell("sc_array")
+    logic, logic_spans, logic_width = make_logic()
+    site = make_site()
+
+    # floorplan of the left half; the right half is its mirror about x_centre
+    x_logic = 7.0
+    x_channel = x_logic + logic_width + 1.0
+    x_dummy = x_channel + 50 * CHANNEL_PITCH + 2.5
+    x_cap = x_dummy + 8.0
+    x_site = x_cap + 6.2
+    x_spine = x_site + SITE_WIDTH + 0.5
+    x_centre = x_spine + 3.0
+    outer = {net: 1.0 + 0.8 * index for index, net in enumerate(LOGIC_NETS[:7])}
+    # central spines in each half's own coordinates: the near bus is bus_p on the left
+    spine = {"vdd": x_spine, "vss": x_spine + 1.0, "near": x_spine + 2.0, "vcm": x_spine + 3.0, "far": x_spine + 4.0}
+
+    # unit placement: compare units 18 and 19 in band 5, nearest the centre
+    keep = iter(range(18))
+    units = {}
+    for band in range(BANDS):
+        for side in (0, 1):
+            units[(band, side)] = 18 + side if band == 5 else next(keep)
+
+    y_top = BANDS * BAND
+    y_links = [-14.0 - 0.7 * index for index in range(7)]
+    for side in (0, 1):
+        draw = Side(top, side, x_centre)
+        near_bus, far_bus = ("bus_p", "bus_n") if side == 0 else ("bus_n", "bus_p")
+
+        # logic tiles and their global nets
+        for band in range(BANDS):
+            y0 = band * BAND
+            unit = units[(band, side)]
+            draw.place(logic, x_logic, y0)
+            for net in LOGIC_NETS[:7]:
+                y = y0 + LOGIC_TRACK[net]
+                draw.hwire("met1", y, outer[net] - 0.16, x_logic + logic_spans[net][0], 0.26)
+                draw.via(1, outer[net], y)
+            for net in ("wn", "rn"):
+                y = y0 + LOGIC_TRACK[net]
+                draw.hwire("met1", y, 0.0, x_logic + logic_spans[net][0], 0.26)
+                draw.label("%s%d" % (net, unit), "met1_label", 0.2, y)
+
+            # plate A and the plate B gates to this unit's p capacitor, beside the tile
+            y = y0 + LOGIC_TRACK["a_p"]
+            draw.hwire("met1", y, x_logic + logic_spans["a_p"][1], x_cap - 0.5, 0.26)
+            draw.via(1, x_cap - 0.5, y)
+            draw.vwire("met2", x_cap - 0.5, y0 + 0.44 + 2.6, y, 0.3)
+            for net in ("clamp", "clampb", "share", "sharb"):
+                draw.hwire("met1", y0 + LOGIC_TRACK[net], x_logic + logic_spans[net][1], x_site + 0.5, 0.26)
+
+            # long wires to the n capacitor at the mirrored place, in row B of band 9 - band
+            target = (BANDS - 1 - band) * BAND + ROW
+            for index, net in enumerate(("a_n", "clamp", "clampb", "share", "sharb")):
+                x = x_channel + CHANNEL_PITCH * (5 * band + index) + 0.35
+                y = y0 + LOGIC_TRACK[net]
+                slot = target + SLOT_BASE + SLOT_PITCH * (index + 5 * side)
+                if net == "a_n":
+                    draw.hwire("met1", y, x_logic + logic_spans[net][1], x, 0.26)
+                draw.via(1, x, y)
+                draw.via(2, x, y)
+                draw.vwire("met3", x, y, slot, 0.3)
+                draw.via(3, x, slot)
+                if net == "a_n":
+                    end = 2 * x_centre - (x_cap + 5.5)
+                else:
+                    end = 2 * x_centre - (x_site + SITE_DROPS + 0.8 * (index - 1))
+                    track = target + SITE_TRACK[net]
+                    draw.via(3, end, slot, pad=0.25)
+                    draw.via(2, end, slot, pad=0.25)
+                    draw.vwire("met2", end, track - 0.16, slot + 0.16, 0.3)
+                    draw.via(1, end, track)
+                draw.hwire("met4", slot, x, end, 0.34)
+
+        # sites: the p capacitor in row A of each band, in row B the n capacitor of the unit across
+        for row in range(2 * BANDS):
+            y0 = row * ROW
+            band = row // 2
+            if row % 2 == 0:
+                unit = units[(band, side)]
+                polarity = "p"
+                capacitor(draw, x_cap, y0 + 0.44, "left")
+            else:
+                unit = units[(BANDS - 1 - band, 1 - side)]
+                polarity = "n"
+                capacitor(draw, x_cap, y0 + 0.44, y0 + SLOT_BASE + SLOT_PITCH * 5 * (1 - side))
+            draw.place(site, x_site, y0)
+            draw.hwire("met4", y0 + 1.0, x_cap + 5.0, x_site + 0.85, 0.6)
+
+            # site tracks to the central spines; keep units join bus P crossed
+            straight = "bus_p" if polarity == "p" else "bus_n"
+            crossed = "bus_n" if polarity == "p" else "bus_p"
+            bus = straight if unit >= 18 else crossed
+            for net, target in (("vdd", "vdd"), ("vss", "vss"), ("vcm", "vcm"), ("bus", "near" if bus == near_bus else "far")):
+                y = y0 + SITE_TRACK[net]
+                draw.hwire("met1", y, x_site + SITE_WIDTH - 0.2, spine[target] + 0.16, 0.26)
+                draw.via(1, spine[target], y)
+
+        # dummy ring: the outer column and the rows above and below
+        for row in range(-1, 2 * BANDS + 1):
+            capacitor(draw, x_dummy, row * ROW + 0.44, "dummy")
+        for row in (-1, 2 * BANDS):
+            capacitor(draw, x_cap, row * ROW + 0.44, "dummy")
+        draw.box("met3", x_dummy - 0.5, -ROW + 0.2, x_dummy + 5.6, y_top + ROW - 6.3)
+        for row in (-1, 2 * BANDS):
+            draw.box("met3", x_dummy - 0.5, row * ROW + 0.2, x_cap + 5.6, row * ROW + 5.7)
+
+        # central spines, the far bus being the other half's near one
+        for name in ("vdd", "vss"):
+            draw.vwire("met2", spine[name], y_links[LOGIC_NETS.index(name)] - 0.16, y_top, 0.3)
+            draw.via(1, spine[name], y_links[LOGIC_NETS.index(name)])
+        draw.vwire("met2", spine["near"], 0.0, y_top, 0.3)
+        draw.vwire("met2", spine["vcm"], 0.0, y_top, 0.3)
+        draw.label(near_bus, "met2_label", spine["near"], 0.5)
+        # tie the dummy ring to the vss spine
+        draw.via(2, x_cap + 5.3, -ROW + 3.0)
+        draw.via(1, x_cap + 5.3, -ROW + 3.0)
+        draw.hwire("met1", -ROW + 3.0, x_cap + 5.3, spine["vss"], 0.3)
+        draw.via(1, spine["vss"], -ROW + 3.0)
+
+        # outer spines of the global nets
+        for net, x in outer.items():
+            draw.vwire("met2", x, y_links[LOGIC_NETS.index(net)] - 0.16, y_top - BAND + LOGIC_TRACK[net] + 0.16, 0.3)
+            draw.via(1, x, y_links[LOGIC_NETS.index(net)])
+
+    # links between the halves, below the array
+    for index, net in enumerate(LOGIC_NETS[:7]):
+        hwire(top, "met1", y_links[index], outer[net] - 0.2, 2 * x_centre - outer[net] + 0.2, 0.3)
+        top.shapes(layer["met1_label"]).insert(db.DText(net, db.DTrans(x_centre - 10.0, y_links[index])))
+    top.shapes(layer["met2_label"]).insert(db.DText("vcm", db.DTrans(x_centre, 0.5)))
+
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
