@@ -8,13 +8,14 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "met1_label": (68, 5), "met2_label": (69, 5),
+    "via4": (71, 44), "met5": (72, 20),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met5_label": (72, 5),
 }
 
 PITCH = 1.8          # device slot
 TRACK = 0.5          # met1 track pitch
-BAND = 24.0          # two site rows, one logic tile
-ROW = 12.0
+BAND = 24.8          # two site rows, one logic tile
+ROW = 12.4
 BANDS = 10
 CHANNEL_PITCH = 0.7  # met3 verticals
 SLOT_BASE, SLOT_PITCH = 6.1, 0.64   # met4 slots above each capacitor row
@@ -49,6 +50,12 @@ def via3(cell, x, y, pad=0.19):
     square(cell, "via3", x, y, 0.1)
     square(cell, "met3", x, y, pad)
     square(cell, "met4", x, y, 0.17)
+
+
+def via4(cell, x, y):
+    square(cell, "via4", x, y, 0.4)
+    square(cell, "met4", x, y, 0.6)
+    square(cell, "met5", x, y, 0.75)
 
 
 def hwire(cell, name, y, x1, x2, width):
@@ -137,7 +144,7 @@ def row_of_devices(cell, devices, tracks, base_y):
                 nwell.append((x + reach, base_y + w))
         for (pin_x, pin_y), net in pins:
             track_y = tracks[net]
-            vwire(cell, "met2", pin_x, pin_y - 0.16, track_y + 0.16, 0.26)
+            vwire(cell, "met2", pin_x, min(pin_y, track_y) - 0.16, max(pin_y, track_y) + 0.16, 0.26)
             via1(cell, pin_x, track_y)
             low, high = spans.get(net, (pin_x, pin_x))
             spans[net] = (min(low, pin_x), max(high, pin_x))
@@ -152,12 +159,37 @@ def row_of_devices(cell, devices, tracks, base_y):
     return spans, x - PITCH / 2
 
 
-# one unit's logic: select drivers, the local gates, plate A sampling and short
-LOGIC_NETS = ["vss", "vdd", "pre_p", "pre_n", "ph1", "ph1e", "ph2", "a_p", "a_n",
-              "clamp", "clampb", "share", "sharb", "samp", "sampb", "g1a", "g2a", "g3a",
-              "w", "r", "wn", "rn"]
+# one unit's logic: plate A sampling and short, select drivers and the local gates
+# Plate A floats while a unit holds, so its tracks run between the unit's own
+# gate lines, which are static then, and away from the phases and the preamp.
+LOGIC_NETS = ["pre_p", "vss", "pre_n", "vdd", "ph1", "ph1e", "ph2", "w", "r",
+              "clamp", "clampb", "share", "sharb", "a_p", "sampb", "a_n", "samp",
+              "g1a", "g2a", "g3a", "wn", "rn"]
+GLOBAL_NETS = LOGIC_NETS[:7]
 LOGIC_TRACK = {net: 3.3 + TRACK * index for index, net in enumerate(LOGIC_NETS)}
 LOGIC_DEVICES = [
+    ("ptap", "vss"),
+    ("n", 1.0, 0.15, "pre_p", "samp", "a_p"),
+    ("n", 1.0, 0.15, "pre_n", "samp", "a_n"),
+    ("ptap", "vss"),
+    None,
+    ("ntap", "vdd"),
+    ("p", 1.0, 0.15, "pre_p", "sampb", "a_p"),
+    ("p", 1.0, 0.15, "pre_n", "sampb", "a_n"),
+    ("p", 1.0, 0.15, "a_n", "sharb", "a_p"),
+    ("p", 0.84, 0.15, "vdd", "wn", "w"),
+    ("p", 0.84, 0.15, "vdd", "rn", "r"),
+    ("p", 0.42, 0.15, "vdd", "w", "sampb"),
+    ("p", 0.42, 0.15, "vdd", "ph1", "sampb"),
+    ("p", 0.84, 0.15, "vdd", "sampb", "samp"),
+    ("p", 0.42, 0.15, "vdd", "w", "clampb"),
+    ("p", 0.84, 0.15, "vdd", "ph1e", "clampb"),
+    ("p", 1.68, 0.15, "vdd", "clampb", "clamp"),
+    ("p", 0.42, 0.15, "vdd", "r", "sharb"),
+    ("p", 0.42, 0.15, "vdd", "ph2", "sharb"),
+    ("p", 0.84, 0.15, "vdd", "sharb", "share"),
+    ("ntap", "vdd"),
+    None,
     ("ptap", "vss"),
     ("n", 0.42, 0.15, "vss", "wn", "w"),
     ("n", 0.42, 0.15, "vss", "rn", "r"),
@@ -170,43 +202,31 @@ LOGIC_DEVICES = [
     ("n", 0.42, 0.15, "vss", "r", "g3a"),
     ("n", 0.42, 0.15, "g3a", "ph2", "sharb"),
     ("n", 0.42, 0.15, "vss", "sharb", "share"),
-    ("n", 1.0, 0.15, "pre_p", "samp", "a_p"),
-    ("n", 1.0, 0.15, "pre_n", "samp", "a_n"),
     ("ptap", "vss"),
-    None,
-    ("ntap", "vdd"),
-    ("p", 0.84, 0.15, "vdd", "wn", "w"),
-    ("p", 0.84, 0.15, "vdd", "rn", "r"),
-    ("p", 0.42, 0.15, "vdd", "w", "sampb"),
-    ("p", 0.42, 0.15, "vdd", "ph1", "sampb"),
-    ("p", 0.84, 0.15, "vdd", "sampb", "samp"),
-    ("p", 0.42, 0.15, "vdd", "w", "clampb"),
-    ("p", 0.84, 0.15, "vdd", "ph1e", "clampb"),
-    ("p", 1.68, 0.15, "vdd", "clampb", "clamp"),
-    ("p", 0.42, 0.15, "vdd", "r", "sharb"),
-    ("p", 0.42, 0.15, "vdd", "ph2", "sharb"),
-    ("p", 0.84, 0.15, "vdd", "sharb", "share"),
-    ("p", 1.0, 0.15, "pre_p", "sampb", "a_p"),
-    ("p", 1.0, 0.15, "pre_n", "sampb", "a_n"),
-    ("p", 1.0, 0.15, "a_n", "sharb", "a_p"),
-    ("ntap", "vdd"),
 ]
 
 # plate B switches of one capacitor: clamp to vcm and share to bus P
-SITE_NETS = ["b", "bus", "vcm", "vss", "vdd", "clamp", "clampb", "share", "sharb"]
-SITE_TRACK = {net: 5.3 + TRACK * index for index, net in enumerate(SITE_NETS)}
+# The bus track runs below the devices, where no slot passes over it, so that the
+# switch pins reach it by short stubs.
+SITE_TRACK = {"b": 5.5, "vcm": 6.0, "vss": 6.5, "vdd": 7.0, "clamp": 7.8, "clampb": 8.3,
+              "share": 8.8, "sharb": 9.3, "bus": 0.15}
+SITE_GATES = ["clamp", "clampb", "share", "sharb"]
 SITE_DEVICES = [
     ("ptap", "vss"),
     ("nl", 2.0, 0.15, "vcm", "clamp", "b"),
-    ("nl", 0.5, 0.15, "bus", "share", "b"),
     None,
-    ("pl", 0.42, 0.35, "bus", "sharb", "b"),
-    ("p", 4.0, 0.15, "vcm", "clampb", "b"),
     ("ntap", "vdd"),
+    ("p", 4.0, 0.15, "vcm", "clampb", "b"),
+    ("pl", 0.42, 0.35, "b", "sharb", "bus"),
+    None,
+    ("nl", 0.5, 0.15, "bus", "share", "b"),
 ]
-SITE_OFFSET = 1.2    # device row start inside the site cell, after the plate B drop
-SITE_DROPS = 14.4    # first drop from a met4 slot, inside the site cell
-SITE_WIDTH = 17.6
+SITE_DROP = 1.6      # first gate drop from a met4 slot, inside the site cell
+SITE_OFFSET = 4.6    # device row start inside the site cell
+SITE_WIDTH = SITE_OFFSET + PITCH * len(SITE_DEVICES)
+
+# the unit's wires to its n capacitor, in channel and slot order
+LONG_NETS = ["clamp", "clampb", "a_n", "share", "sharb"]
 
 
 def make_logic():
@@ -218,13 +238,16 @@ def make_logic():
 def make_site():
     cell = layout.create_cell("sc_site")
     inner = layout.create_cell("sc_site_devices")
-    spans, width = row_of_devices(inner, SITE_DEVICES, SITE_TRACK, 0.4)
+    spans, width = row_of_devices(inner, SITE_DEVICES, SITE_TRACK, 0.6)
     cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(SITE_OFFSET, 0)))
-    # tracks run the whole cell so that drops and spines reach them
-    for net in SITE_NETS[1:]:
-        hwire(cell, "met1", SITE_TRACK[net], 0.4, SITE_WIDTH, 0.26)
-    low, high = spans["b"]
-    hwire(cell, "met1", SITE_TRACK["b"], 0.44, SITE_OFFSET + high + 0.16, 0.26)
+
+    # gate tracks from the cell's edge, supply and bus tracks to its far end
+    for net in SITE_GATES:
+        hwire(cell, "met1", SITE_TRACK[net], 0.0, SITE_OFFSET + spans[net][0], 0.26)
+    for net in ("vcm", "vss", "vdd", "bus"):
+        hwire(cell, "met1", SITE_TRACK[net], SITE_OFFSET + spans[net][1], SITE_WIDTH, 0.26)
+    hwire(cell, "met1", SITE_TRACK["b"], 0.44, SITE_OFFSET + spans["b"][0], 0.26)
+
     # plate B drop from the top plate tab on met4 down to the b track
     via3(cell, 0.6, 1.0, pad=0.25)
     via2(cell, 0.6, 1.0, pad=0.25)
@@ -256,7 +279,7 @@ class Side:
         vwire(self.cell, name, self.x(x), min(y1, y2), max(y1, y2), width)
 
     def via(self, number, x, y, **pad):
-        (via1, via2, via3)[number - 1](self.cell, self.x(x), y, **pad)
+        (via1, via2, via3, via4)[number - 1](self.cell, self.x(x), y, **pad)
 
     def place(self, cell, x, y):
         trans = db.DTrans(x, y) if self.side == 0 else db.DTrans(db.DTrans.M90, self.x(x), y)
@@ -293,16 +316,18 @@ def main(path):
     site = make_site()
 
     # floorplan of the left half; the right half is its mirror about x_centre
-    x_logic = 7.0
+    outer = dict(zip(GLOBAL_NETS, (1.0, 3.0, 5.0, 7.0, 8.0, 8.8, 9.6)))
+    x_logic = 11.0
     x_channel = x_logic + logic_width + 1.0
     x_dummy = x_channel + 50 * CHANNEL_PITCH + 2.5
     x_cap = x_dummy + 8.0
     x_site = x_cap + 6.2
     x_spine = x_site + SITE_WIDTH + 0.5
-    x_centre = x_spine + 3.0
-    outer = {net: 1.0 + 0.8 * index for index, net in enumerate(LOGIC_NETS[:7])}
+    x_centre = x_spine + 3.8
     # central spines in each half's own coordinates: the near bus is bus_p on the left
-    spine = {"vdd": x_spine, "vss": x_spine + 1.0, "near": x_spine + 2.0, "vcm": x_spine + 3.0, "far": x_spine + 4.0}
+    spine = {"vdd": x_spine, "vss": x_spine + 0.8, "near": x_centre - 1.6, "vcm": x_centre, "far": x_centre + 1.6}
+    y_top = BANDS * BAND
+    y_links = dict(zip(GLOBAL_NETS, (-14.0, -16.0, -18.0, -20.0, -21.0, -21.8, -22.6)))
 
     # unit placement: compare units 18 and 19 in band 5, nearest the centre
     keep = iter(range(18))
@@ -311,18 +336,15 @@ def main(path):
         for side in (0, 1):
             units[(band, side)] = 18 + side if band == 5 else next(keep)
 
-    y_top = BANDS * BAND
-    y_links = [-14.0 - 0.7 * index for index in range(7)]
     for side in (0, 1):
         draw = Side(top, side, x_centre)
-        near_bus, far_bus = ("bus_p", "bus_n") if side == 0 else ("bus_n", "bus_p")
 
         # logic tiles and their global nets
         for band in range(BANDS):
             y0 = band * BAND
             unit = units[(band, side)]
             draw.place(logic, x_logic, y0)
-            for net in LOGIC_NETS[:7]:
+            for net in GLOBAL_NETS:
                 y = y0 + LOGIC_TRACK[net]
                 draw.hwire("met1", y, outer[net] - 0.16, x_logic + logic_spans[net][0], 0.26)
                 draw.via(1, outer[net], y)
@@ -336,12 +358,12 @@ def main(path):
             draw.hwire("met1", y, x_logic + logic_spans["a_p"][1], x_cap - 0.5, 0.26)
             draw.via(1, x_cap - 0.5, y)
             draw.vwire("met2", x_cap - 0.5, y0 + 0.44 + 2.6, y, 0.3)
-            for net in ("clamp", "clampb", "share", "sharb"):
-                draw.hwire("met1", y0 + LOGIC_TRACK[net], x_logic + logic_spans[net][1], x_site + 0.5, 0.26)
+            for net in SITE_GATES:
+                draw.hwire("met1", y0 + LOGIC_TRACK[net], x_logic + logic_spans[net][1], x_site + 0.2, 0.26)
 
             # long wires to the n capacitor at the mirrored place, in row B of band 9 - band
             target = (BANDS - 1 - band) * BAND + ROW
-            for index, net in enumerate(("a_n", "clamp", "clampb", "share", "sharb")):
+            for index, net in enumerate(LONG_NETS):
                 x = x_channel + CHANNEL_PITCH * (5 * band + index) + 0.35
                 y = y0 + LOGIC_TRACK[net]
                 slot = target + SLOT_BASE + SLOT_PITCH * (index + 5 * side)
@@ -354,7 +376,7 @@ def main(path):
                 if net == "a_n":
                     end = 2 * x_centre - (x_cap + 5.5)
                 else:
-                    end = 2 * x_centre - (x_site + SITE_DROPS + 0.8 * (index - 1))
+                    end = 2 * x_centre - (x_site + SITE_DROP + 0.8 * SITE_GATES.index(net))
                     track = target + SITE_TRACK[net]
                     draw.via(3, end, slot, pad=0.25)
                     draw.via(2, end, slot, pad=0.25)
@@ -373,7 +395,8 @@ def main(path):
             else:
                 unit = units[(BANDS - 1 - band, 1 - side)]
                 polarity = "n"
-                capacitor(draw, x_cap, y0 + 0.44, y0 + SLOT_BASE + SLOT_PITCH * 5 * (1 - side))
+                slot = LONG_NETS.index("a_n") + 5 * (1 - side)
+                capacitor(draw, x_cap, y0 + 0.44, y0 + SLOT_BASE + SLOT_PITCH * slot)
             draw.place(site, x_site, y0)
             draw.hwire("met4", y0 + 1.0, x_cap + 5.0, x_site + 0.85, 0.6)
 
@@ -381,42 +404,42 @@ def main(path):
             straight = "bus_p" if polarity == "p" else "bus_n"
             crossed = "bus_n" if polarity == "p" else "bus_p"
             bus = straight if unit >= 18 else crossed
-            for net, target in (("vdd", "vdd"), ("vss", "vss"), ("vcm", "vcm"), ("bus", "near" if bus == near_bus else "far")):
+            near_bus = "bus_p" if side == 0 else "bus_n"
+            for net, name in (("vdd", "vdd"), ("vss", "vss"), ("vcm", "vcm"), ("bus", "near" if bus == near_bus else "far")):
                 y = y0 + SITE_TRACK[net]
-                draw.hwire("met1", y, x_site + SITE_WIDTH - 0.2, spine[target] + 0.16, 0.26)
-                draw.via(1, spine[target], y)
+                draw.hwire("met1", y, x_site + SITE_WIDTH - 0.2, spine[name] + 0.16, 0.26)
+                draw.via(1, spine[name], y)
 
-        # dummy ring: the outer column and the rows above and below
+        # dummy ring: the outer column and the rows above and below, both plates on vss
         for row in range(-1, 2 * BANDS + 1):
             capacitor(draw, x_dummy, row * ROW + 0.44, "dummy")
         for row in (-1, 2 * BANDS):
             capacitor(draw, x_cap, row * ROW + 0.44, "dummy")
-        draw.box("met3", x_dummy - 0.5, -ROW + 0.2, x_dummy + 5.6, y_top + ROW - 6.3)
+        draw.box("met3", x_dummy - 0.5, -ROW + 0.2, x_dummy + 5.6, 2 * BANDS * ROW + 5.7)
         for row in (-1, 2 * BANDS):
             draw.box("met3", x_dummy - 0.5, row * ROW + 0.2, x_cap + 5.6, row * ROW + 5.7)
-
-        # central spines, the far bus being the other half's near one
-        for name in ("vdd", "vss"):
-            draw.vwire("met2", spine[name], y_links[LOGIC_NETS.index(name)] - 0.16, y_top, 0.3)
-            draw.via(1, spine[name], y_links[LOGIC_NETS.index(name)])
-        draw.vwire("met2", spine["near"], 0.0, y_top, 0.3)
-        draw.vwire("met2", spine["vcm"], 0.0, y_top, 0.3)
-        draw.label(near_bus, "met2_label", spine["near"], 0.5)
-        # tie the dummy ring to the vss spine
         draw.via(2, x_cap + 5.3, -ROW + 3.0)
         draw.via(1, x_cap + 5.3, -ROW + 3.0)
         draw.hwire("met1", -ROW + 3.0, x_cap + 5.3, spine["vss"], 0.3)
         draw.via(1, spine["vss"], -ROW + 3.0)
 
+        # central spines, the far bus being the other half's near one
+        for name in ("vdd", "vss"):
+            draw.vwire("met2", spine[name], y_links[name] - 0.16, y_top, 0.3)
+            draw.via(1, spine[name], y_links[name])
+        draw.vwire("met2", spine["near"], 0.0, y_top, 0.2)
+        draw.vwire("met2", spine["vcm"], 0.0, y_top, 0.3)
+        draw.label("bus_p" if side == 0 else "bus_n", "met2_label", spine["near"], 1.0)
+
         # outer spines of the global nets
         for net, x in outer.items():
-            draw.vwire("met2", x, y_links[LOGIC_NETS.index(net)] - 0.16, y_top - BAND + LOGIC_TRACK[net] + 0.16, 0.3)
-            draw.via(1, x, y_links[LOGIC_NETS.index(net)])
+            draw.vwire("met2", x, y_links[net] - 0.16, y_top - BAND + LOGIC_TRACK[net] + 0.16, 0.3)
+            draw.via(1, x, y_links[net])
 
     # links between the halves, below the array
-    for index, net in enumerate(LOGIC_NETS[:7]):
-        hwire(top, "met1", y_links[index], outer[net] - 0.2, 2 * x_centre - outer[net] + 0.2, 0.3)
-        top.shapes(layer["met1_label"]).insert(db.DText(net, db.DTrans(x_centre - 10.0, y_links[index])))
+    for net in GLOBAL_NETS:
+        hwire(top, "met1", y_links[net], outer[net] - 0.2, 2 * x_centre - outer[net] + 0.2, 0.3)
+        top.shapes(layer["met1_label"]).insert(db.DText(net, db.DTrans(x_centre - 10.0, y_links[net])))
     top.shapes(layer["met2_label"]).insert(db.DText("vcm", db.DTrans(x_centre, 0.5)))
 
     layout.write(path)
