@@ -160,11 +160,13 @@ def row_of_devices(cell, devices, tracks, base_y):
 
 
 # one unit's logic: plate A sampling and short, select drivers and the local gates
-# Plate A floats while a unit holds, so its tracks run between the unit's own
-# gate lines, which are static then, and away from the phases and the preamp.
+# Plate A is sampled when the clamp opens and floats until its transfer. Its tracks
+# therefore run between vss shields and the unit's own share line, which moves only
+# while both plates A are shorted, away from the clamp, the phases and the sampling
+# gates. The clamp lines sit apart, since their opposite edges slowed each other.
 LOGIC_NETS = ["pre_p", "vss", "pre_n", "vdd", "ph1", "ph1e", "ph2", "w", "r",
-              "clamp", "clampb", "share", "sharb", "a_p", "sampb", "a_n", "samp",
-              "g1a", "g2a", "g3a", "wn", "rn"]
+              "clamp", "share", "clampb", "sharb", "a_p", "shield", "a_n", "shield2",
+              "samp", "sampb", "g1a", "g2a", "g3a", "wn", "rn"]
 GLOBAL_NETS = LOGIC_NETS[:7]
 LOGIC_TRACK = {net: 3.3 + TRACK * index for index, net in enumerate(LOGIC_NETS)}
 LOGIC_DEVICES = [
@@ -208,8 +210,8 @@ LOGIC_DEVICES = [
 # plate B switches of one capacitor: clamp to vcm and share to bus P
 # The bus track runs below the devices, where no slot passes over it, so that the
 # switch pins reach it by short stubs.
-SITE_TRACK = {"b": 5.5, "vcm": 6.0, "vss": 6.5, "vdd": 7.0, "clamp": 7.8, "clampb": 8.3,
-              "share": 8.8, "sharb": 9.3, "bus": 0.15}
+SITE_TRACK = {"b": 5.5, "vcm": 6.0, "vss": 6.5, "vdd": 7.0, "clamp": 7.8, "share": 8.3,
+              "clampb": 8.8, "sharb": 9.3, "bus": 0.15}
 SITE_GATES = ["clamp", "clampb", "share", "sharb"]
 SITE_DEVICES = [
     ("ptap", "vss"),
@@ -225,13 +227,22 @@ SITE_DROP = 1.6      # first gate drop from a met4 slot, inside the site cell
 SITE_OFFSET = 4.6    # device row start inside the site cell
 SITE_WIDTH = SITE_OFFSET + PITCH * len(SITE_DEVICES)
 
-# the unit's wires to its n capacitor, in channel and slot order
-LONG_NETS = ["clamp", "clampb", "a_n", "share", "sharb"]
+# the unit's wires to its n capacitor in channel order, plate A between two vss shields
+# and the clamp lines apart, since their load sets how soon the clamp opens
+LONG_NETS = ["clamp", None, "clampb", None, "share", "sharb", "vss", "a_n", "vss"]
+# and their met4 slots along the capacitor row: plate A and its shields next to the
+# capacitors, whose top plates float while they hold, and the gate lines above
+# Slot 2 is the lowest that keeps a downward plate A arm 1.34 um from the capacitor below.
+LONG_SLOTS = {"a_n": 2, "clamp": 5, "clampb": 7, "share": 8, "sharb": 9}
+SHIELD_SLOTS = (1, 3)
 
 
 def make_logic():
     cell = layout.create_cell("sc_unit_logic")
     spans, width = row_of_devices(cell, LOGIC_DEVICES, LOGIC_TRACK, 0.4)
+    for net in ("shield", "shield2"):
+        hwire(cell, "met1", LOGIC_TRACK[net], 0.0, width, 0.26)
+        spans[net] = (0.0, width)
     return cell, spans, width
 
 
@@ -306,7 +317,10 @@ def capacitor(draw, cx, cy, plate_a=None):
         draw.box("met4", cx + 5, cy + 2.2, cx + 5.5, cy + 2.8)
         draw.square("via3", cx + 5.3, cy + 2.5, 0.1)
     elif plate_a is not None:
-        draw.box("met3", cx + 5, cy - 0.14, cx + 5.8, plate_a + 0.25)
+        if plate_a > cy:
+            draw.box("met3", cx + 5, cy - 0.14, cx + 5.8, plate_a + 0.25)
+        else:
+            draw.box("met3", cx + 5, plate_a - 0.25, cx + 5.8, cy + 5.14)
         draw.via(3, cx + 5.5, plate_a)
 
 
@@ -319,7 +333,7 @@ def main(path):
     outer = dict(zip(GLOBAL_NETS, (1.0, 3.0, 5.0, 7.0, 8.0, 8.8, 9.6)))
     x_logic = 11.0
     x_channel = x_logic + logic_width + 1.0
-    x_dummy = x_channel + 50 * CHANNEL_PITCH + 2.5
+    x_dummy = x_channel + 10 * len(LONG_NETS) * CHANNEL_PITCH + 2.5
     x_cap = x_dummy + 8.0
     x_site = x_cap + 6.2
     x_spine = x_site + SITE_WIDTH + 0.5
@@ -348,6 +362,10 @@ def main(path):
                 y = y0 + LOGIC_TRACK[net]
                 draw.hwire("met1", y, outer[net] - 0.16, x_logic + logic_spans[net][0], 0.26)
                 draw.via(1, outer[net], y)
+            for net in ("shield", "shield2"):
+                y = y0 + LOGIC_TRACK[net]
+                draw.hwire("met1", y, outer["vss"] - 0.16, x_logic, 0.26)
+                draw.via(1, outer["vss"], y)
             for net in ("wn", "rn"):
                 y = y0 + LOGIC_TRACK[net]
                 draw.hwire("met1", y, 0.0, x_logic + logic_spans[net][0], 0.26)
@@ -362,13 +380,22 @@ def main(path):
                 draw.hwire("met1", y0 + LOGIC_TRACK[net], x_logic + logic_spans[net][1], x_site + 0.2, 0.26)
 
             # long wires to the n capacitor at the mirrored place, in row B of band 9 - band
+            # The left half's run along row B, the right half's along row A below it.
             target = (BANDS - 1 - band) * BAND + ROW
+            run = target if side == 0 else target - ROW
+            shields = []
             for index, net in enumerate(LONG_NETS):
-                x = x_channel + CHANNEL_PITCH * (5 * band + index) + 0.35
+                x = x_channel + CHANNEL_PITCH * (len(LONG_NETS) * band + index) + 0.35
+                if net is None:
+                    continue
+                if net == "vss":
+                    shields.append(x)
+                    continue
                 y = y0 + LOGIC_TRACK[net]
-                slot = target + SLOT_BASE + SLOT_PITCH * (index + 5 * side)
+                slot = run + SLOT_BASE + SLOT_PITCH * LONG_SLOTS[net]
                 if net == "a_n":
                     draw.hwire("met1", y, x_logic + logic_spans[net][1], x, 0.26)
+                    a_range = (min(y, slot), max(y, slot))
                 draw.via(1, x, y)
                 draw.via(2, x, y)
                 draw.vwire("met3", x, y, slot, 0.3)
@@ -380,9 +407,20 @@ def main(path):
                     track = target + SITE_TRACK[net]
                     draw.via(3, end, slot, pad=0.25)
                     draw.via(2, end, slot, pad=0.25)
-                    draw.vwire("met2", end, track - 0.16, slot + 0.16, 0.3)
+                    draw.vwire("met2", end, min(track, slot) - 0.16, max(track, slot) + 0.16, 0.3)
                     draw.via(1, end, track)
                 draw.hwire("met4", slot, x, end, 0.34)
+
+            # vss shields beside plate A in the channel and along the row, fed from the tile's vss track
+            y = y0 + LOGIC_TRACK["vss"]
+            draw.hwire("met1", y, x_logic + logic_spans["vss"][1], max(shields), 0.26)
+            for x, slot_index in zip(shields, SHIELD_SLOTS):
+                slot = run + SLOT_BASE + SLOT_PITCH * slot_index
+                draw.via(1, x, y)
+                draw.via(2, x, y)
+                draw.vwire("met3", x, min(y, a_range[0] - 0.5, slot), max(a_range[1] + 0.5, slot), 0.3)
+                draw.via(3, x, slot)
+                draw.hwire("met4", slot, x, 2 * x_centre - (x_cap + 5.2), 0.34)
 
         # sites: the p capacitor in row A of each band, in row B the n capacitor of the unit across
         for row in range(2 * BANDS):
@@ -395,8 +433,8 @@ def main(path):
             else:
                 unit = units[(BANDS - 1 - band, 1 - side)]
                 polarity = "n"
-                slot = LONG_NETS.index("a_n") + 5 * (1 - side)
-                capacitor(draw, x_cap, y0 + 0.44, y0 + SLOT_BASE + SLOT_PITCH * slot)
+                arm = y0 + SLOT_BASE + SLOT_PITCH * LONG_SLOTS["a_n"] - ROW * (1 - side)
+                capacitor(draw, x_cap, y0 + 0.44, arm)
             draw.place(site, x_site, y0)
             draw.hwire("met4", y0 + 1.0, x_cap + 5.0, x_site + 0.85, 0.6)
 
