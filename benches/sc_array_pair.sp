@@ -18,11 +18,12 @@ ccommon vcm 0 2p
 vph1e ph1e_src 0 pulse(0 {vdd} 0.5n 1n 1n 26.5n {period})
 vph1 ph1_src 0 pulse(0 {vdd} 1n 1n 1n 28n {period})
 vph2 ph2_src 0 pulse(0 {vdd} 32n 1n 1n 28n {period})
+vph2_hold ph2_hold ph2_src 0
 vsamp samp_src 0 pulse({vdd} 0 46n 1n 1n 48.5n {period})
 vstrobe strobe_src 0 pulse(0 {vdd} 48n 1n 1n 12n {period})
 rph1e ph1e_src ph1e 50
 rph1 ph1_src ph1 50
-rph2 ph2_src ph2 50
+rph2 ph2_hold ph2 50
 rsamp samp_src samp2 50
 rstrobe strobe_src strobe 50
 
@@ -38,7 +39,8 @@ rpre_n pre_n_src pre_n 3k
 * compare unit 18 and keep unit 0 share bus P.
 vwrite1 write1 0 pwl(0 {vdd} 50n {vdd} 51n 0 {period+50n} 0 {period+51n} {vdd})
 vwrite2 write2 0 pwl(0 {vdd} {period+50n} {vdd} {period+51n} 0 {2*period+50n} 0 {2*period+51n} {vdd})
-vread read 0 pwl(0 {vdd} {2*period+19n} {vdd} {2*period+20n} 0)
+vread read_src 0 pwl(0 {vdd} {2*period+19n} {vdd} {2*period+20n} 0)
+vread_hold read read_src 0
 vidle idle 0 {vdd}
 rwn0 write1 wn0 50
 rwn19 write1 wn19 50
@@ -58,13 +60,16 @@ csignb signb 0 5f
 cdp dp 0 5f
 cdn dn 0 5f
 
-* AC probes on bus P, each side held to vcm in turn
+* AC probes on bus P, each side held to vcm in turn, or both driven in antiphase
+* The hold sources are 0 V except in the AC run that holds the pair in its share.
 rhold_p bus_p vcm 1g
 rhold_n bus_n vcm 1g
 iprobe_p 0 bus_p dc 0 ac 1
-iprobe_n 0 bus_n dc 0 ac 1
+iprobe_n 0 bus_n dc 0 ac 1 180
 
 * one unit's sampling capacitor, the kit device alone
+* Cs comes from the device, and Cp from bus P during the share less the two units' 2 Cs,
+* so that the ideal holds the plate B junctions and wires of the sharing units too.
 xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 rcs cs 0 1g
 iprobe_cs 0 cs dc 0 ac 1
@@ -78,7 +83,8 @@ iprobe_cs 0 cs dc 0 ac 1
 let failed = 0
 let omega = 2*pi*1e6
 
-* capacitance at 1 MHz, every unit open and the comparator sampling
+* capacitance at 1 MHz, every unit open and the comparator sampling; the probe on the
+* held side drives its short, and the one on bus_n runs in antiphase
 echo "sc_array_pair: AC at 1 MHz, bus_n held"
 alter rhold_n = 1m
 ac lin 1 1meg 1meg
@@ -90,19 +96,31 @@ echo "sc_array_pair: AC at 1 MHz, bus_p held"
 alter rhold_n = 1g
 alter rhold_p = 1m
 ac lin 1 1meg 1meg
-let side = imag(1/v(bus_n))/omega*1e15
+let side = -imag(1/v(bus_n))/omega*1e15
 set bus_n_value = "$&side"
 alter rhold_p = 1g
+
+* the pair's share held at DC: ph2 high, unit 18 and unit 0 selected to read
+echo "sc_array_pair: AC at 1 MHz, both sides in antiphase, the pair sharing"
+alter vph2_hold = $&supply
+alter vread_hold = -$&supply
+ac lin 1 1meg 1meg
+let side = imag(1/v(bus_p))/omega*1e15
+set share_value = "$&side"
+alter vph2_hold = 0
+alter vread_hold = 0
+
 setplot const
 let bus_p_ff = $bus_p_value
 let bus_n_ff = $bus_n_value
 let cs_ff = $cs_value
-if bus_p_ff < 1 | bus_n_ff < 1 | cs_ff < 1
+let share_ff = $share_value
+if bus_p_ff < 1 | bus_n_ff < 1 | cs_ff < 1 | share_ff < 2*cs_ff
   let failed = failed + 1
 end
 
-* share scale 2 Cs / (2 Cs + Cp), Cp the mean of the two sides
-let cp_ff = (bus_p_ff + bus_n_ff)/2
+* share scale 2 Cs / (2 Cs + Cp), Cp the parasitic of one side during the share
+let cp_ff = share_ff - 2*cs_ff
 let scale = 2*cs_ff/(2*cs_ff + cp_ff)
 
 * the pair: the second sample written into compare unit 18, the first read from keep unit 0
@@ -128,6 +146,7 @@ else
   echo "bus_n_ff = $&bus_n_ff"
   echo "bus_p_worst_ff = $&worst"
   echo "cs_ff = $&cs_ff"
+  echo "share_cp_ff = $&cp_ff"
   echo "share_scale = $&scale"
   echo "pair_mv = $&shared_mv"
   echo "ideal_mv = $&ideal_mv"

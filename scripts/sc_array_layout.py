@@ -160,12 +160,12 @@ def row_of_devices(cell, devices, tracks, base_y):
 
 
 # one unit's logic: plate A sampling and short, select drivers and the local gates
-# Plate A is sampled when the clamp opens and floats until its transfer. Its tracks
-# therefore run between vss shields and the unit's own share line, which moves only
-# while both plates A are shorted, away from the clamp, the phases and the sampling
-# gates. The clamp lines sit apart, since their opposite edges slowed each other.
+# Plate A is sampled when the clamp opens and floats until its transfer, and any edge
+# coupled into it while plate B floats moves its charge. Its tracks therefore run
+# between vss shields, as far as the capacitor and the channel. The clamp lines sit
+# apart, since their opposite edges slowed each other.
 LOGIC_NETS = ["pre_p", "vss", "pre_n", "vdd", "ph1", "ph1e", "ph2", "w", "r",
-              "clamp", "share", "clampb", "sharb", "a_p", "shield", "a_n", "shield2",
+              "clamp", "share", "clampb", "sharb", "shield", "a_p", "a_n", "shield2",
               "samp", "sampb", "g1a", "g2a", "g3a", "wn", "rn"]
 GLOBAL_NETS = LOGIC_NETS[:7]
 LOGIC_TRACK = {net: 3.3 + TRACK * index for index, net in enumerate(LOGIC_NETS)}
@@ -231,9 +231,10 @@ SITE_WIDTH = SITE_OFFSET + PITCH * len(SITE_DEVICES)
 # and the clamp lines apart, since their load sets how soon the clamp opens
 LONG_NETS = ["clamp", None, "clampb", None, "share", "sharb", "vss", "a_n", "vss"]
 # and their met4 slots along the capacitor row: plate A and its shields next to the
-# capacitors, whose top plates float while they hold, and the gate lines above
+# capacitors, whose top plates float while they hold, the gate lines above, and the
+# top slot left empty, since the plate B tab of the row above passes near it
 # Slot 2 is the lowest that keeps a downward plate A arm 1.34 um from the capacitor below.
-LONG_SLOTS = {"a_n": 2, "clamp": 5, "clampb": 7, "share": 8, "sharb": 9}
+LONG_SLOTS = {"a_n": 2, "share": 4, "sharb": 5, "clamp": 6, "clampb": 8}
 SHIELD_SLOTS = (1, 3)
 
 
@@ -252,11 +253,10 @@ def make_site():
     spans, width = row_of_devices(inner, SITE_DEVICES, SITE_TRACK, 0.6)
     cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(SITE_OFFSET, 0)))
 
-    # gate tracks from the cell's edge, supply and bus tracks to its far end
-    for net in SITE_GATES:
+    # gate and supply tracks from the capacitor's side, the bus track to the far end
+    for net in SITE_GATES + ["vcm", "vss", "vdd"]:
         hwire(cell, "met1", SITE_TRACK[net], 0.0, SITE_OFFSET + spans[net][0], 0.26)
-    for net in ("vcm", "vss", "vdd", "bus"):
-        hwire(cell, "met1", SITE_TRACK[net], SITE_OFFSET + spans[net][1], SITE_WIDTH, 0.26)
+    hwire(cell, "met1", SITE_TRACK["bus"], SITE_OFFSET + spans["bus"][1], SITE_WIDTH, 0.26)
     hwire(cell, "met1", SITE_TRACK["b"], 0.44, SITE_OFFSET + spans["b"][0], 0.26)
 
     # plate B drop from the top plate tab on met4 down to the b track
@@ -335,13 +335,14 @@ def main(path):
     x_channel = x_logic + logic_width + 1.0
     x_dummy = x_channel + 10 * len(LONG_NETS) * CHANNEL_PITCH + 2.5
     x_cap = x_dummy + 8.0
-    x_site = x_cap + 6.2
-    x_spine = x_site + SITE_WIDTH + 0.5
-    x_centre = x_spine + 3.8
-    # central spines in each half's own coordinates: the near bus is bus_p on the left
-    spine = {"vdd": x_spine, "vss": x_spine + 0.8, "near": x_centre - 1.6, "vcm": x_centre, "far": x_centre + 1.6}
+    x_site = x_cap + 8.6
+    x_centre = x_site + SITE_WIDTH + 1.6
+    # spines in each half's own coordinates: the supplies between the capacitors and the
+    # sites, and bus P alone in the centre, the near bus being bus_p on the left
+    spine = {"vcm": x_cap + 6.4, "vss": x_cap + 7.2, "vdd": x_cap + 8.0,
+             "near": x_centre - 1.0, "far": x_centre + 1.0}
     y_top = BANDS * BAND
-    y_links = dict(zip(GLOBAL_NETS, (-14.0, -16.0, -18.0, -20.0, -21.0, -21.8, -22.6)))
+    y_links = dict(zip(GLOBAL_NETS + ["vcm"], (-14.0, -16.0, -18.0, -20.0, -21.0, -21.8, -22.6, -24.0)))
 
     # unit placement: compare units 18 and 19 in band 5, nearest the centre
     keep = iter(range(18))
@@ -364,7 +365,7 @@ def main(path):
                 draw.via(1, outer[net], y)
             for net in ("shield", "shield2"):
                 y = y0 + LOGIC_TRACK[net]
-                draw.hwire("met1", y, outer["vss"] - 0.16, x_logic, 0.26)
+                draw.hwire("met1", y, outer["vss"] - 0.16, x_cap - 1.0, 0.26)
                 draw.via(1, outer["vss"], y)
             for net in ("wn", "rn"):
                 y = y0 + LOGIC_TRACK[net]
@@ -407,7 +408,7 @@ def main(path):
                     track = target + SITE_TRACK[net]
                     draw.via(3, end, slot, pad=0.25)
                     draw.via(2, end, slot, pad=0.25)
-                    draw.vwire("met2", end, min(track, slot) - 0.16, max(track, slot) + 0.16, 0.3)
+                    draw.vwire("met2", end, min(track, slot) - 0.185, max(track, slot) + 0.185, 0.37)
                     draw.via(1, end, track)
                 draw.hwire("met4", slot, x, end, 0.34)
 
@@ -443,10 +444,14 @@ def main(path):
             crossed = "bus_n" if polarity == "p" else "bus_p"
             bus = straight if unit >= 18 else crossed
             near_bus = "bus_p" if side == 0 else "bus_n"
-            for net, name in (("vdd", "vdd"), ("vss", "vss"), ("vcm", "vcm"), ("bus", "near" if bus == near_bus else "far")):
+            for net in ("vdd", "vss", "vcm"):
                 y = y0 + SITE_TRACK[net]
-                draw.hwire("met1", y, x_site + SITE_WIDTH - 0.2, spine[name] + 0.16, 0.26)
-                draw.via(1, spine[name], y)
+                draw.hwire("met1", y, spine[net] - 0.16, x_site + 0.2, 0.26)
+                draw.via(1, spine[net], y)
+            name = "near" if bus == near_bus else "far"
+            y = y0 + SITE_TRACK["bus"]
+            draw.hwire("met1", y, x_site + SITE_WIDTH - 0.2, spine[name] + 0.16, 0.26)
+            draw.via(1, spine[name], y)
 
         # dummy ring: the outer column and the rows above and below, both plates on vss
         for row in range(-1, 2 * BANDS + 1):
@@ -461,12 +466,11 @@ def main(path):
         draw.hwire("met1", -ROW + 3.0, x_cap + 5.3, spine["vss"], 0.3)
         draw.via(1, spine["vss"], -ROW + 3.0)
 
-        # central spines, the far bus being the other half's near one
-        for name in ("vdd", "vss"):
+        # supply spines, and bus P in the centre, the far bus being the other half's near one
+        for name in ("vdd", "vss", "vcm"):
             draw.vwire("met2", spine[name], y_links[name] - 0.16, y_top, 0.3)
             draw.via(1, spine[name], y_links[name])
         draw.vwire("met2", spine["near"], 0.0, y_top, 0.2)
-        draw.vwire("met2", spine["vcm"], 0.0, y_top, 0.3)
         draw.label("bus_p" if side == 0 else "bus_n", "met2_label", spine["near"], 1.0)
 
         # outer spines of the global nets
@@ -478,7 +482,8 @@ def main(path):
     for net in GLOBAL_NETS:
         hwire(top, "met1", y_links[net], outer[net] - 0.2, 2 * x_centre - outer[net] + 0.2, 0.3)
         top.shapes(layer["met1_label"]).insert(db.DText(net, db.DTrans(x_centre - 10.0, y_links[net])))
-    top.shapes(layer["met2_label"]).insert(db.DText("vcm", db.DTrans(x_centre, 0.5)))
+    hwire(top, "met1", y_links["vcm"], spine["vcm"] - 0.2, 2 * x_centre - spine["vcm"] + 0.2, 0.3)
+    top.shapes(layer["met1_label"]).insert(db.DText("vcm", db.DTrans(x_centre, y_links["vcm"])))
 
     layout.write(path)
 
