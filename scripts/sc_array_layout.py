@@ -1,4 +1,5 @@
 # Batrel sampling array layout
+import os
 import sys
 import klayout.db as db
 
@@ -488,5 +489,20 @@ def main(path):
     layout.write(path)
 
 
+def picture(png, gds):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props("%s/sky130A/libs.tech/klayout/tech/sky130A.lyp" % os.environ.get("PDK_ROOT", "/opt/pdk"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 640, 640)
+    print("sc_array_layout: wrote %s" % png)
+
+
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if sys.argv[1] == "--png":
+        picture(sys.argv[2], sys.argv[3])
+    else:
+        main(sys.argv[1])
+        print("sc_array_layout: wrote %s" % sys.argv[1])
