@@ -224,8 +224,8 @@ SITE_DEVICES = [
     None,
     ("nl", 0.5, 0.15, "bus", "share", "b"),
 ]
-SITE_DROP = 1.6      # first gate drop from a met4 slot, inside the site cell
-SITE_OFFSET = 4.6    # device row start inside the site cell
+SITE_DROP = 2.6      # first gate drop from a met4 slot, inside the site cell, 2 um from plate B's
+SITE_OFFSET = 5.6    # device row start inside the site cell
 SITE_WIDTH = SITE_OFFSET + PITCH * len(SITE_DEVICES)
 
 # the unit's wires to its n capacitor in channel order, plate A between two vss shields
@@ -352,6 +352,7 @@ def main(path):
         for side in (0, 1):
             units[(band, side)] = 18 + side if band == 5 else next(keep)
 
+    bus_rows = {}
     for side in (0, 1):
         draw = Side(top, side, x_centre)
 
@@ -453,6 +454,7 @@ def main(path):
             y = y0 + SITE_TRACK["bus"]
             draw.hwire("met1", y, x_site + SITE_WIDTH - 0.2, spine[name] + 0.16, 0.26)
             draw.via(1, spine[name], y)
+            bus_rows.setdefault(bus, []).append(y)
 
         # dummy ring: the outer column and the rows above and below, both plates on vss
         for row in range(-1, 2 * BANDS + 1):
@@ -471,13 +473,17 @@ def main(path):
         for name in ("vdd", "vss", "vcm"):
             draw.vwire("met2", spine[name], y_links[name] - 0.16, y_top, 0.3)
             draw.via(1, spine[name], y_links[name])
-        draw.vwire("met2", spine["near"], 0.0, y_top, 0.2)
-        draw.label("bus_p" if side == 0 else "bus_n", "met2_label", spine["near"], 1.0)
 
         # outer spines of the global nets
         for net, x in outer.items():
             draw.vwire("met2", x, y_links[net] - 0.16, y_top - BAND + LOGIC_TRACK[net] + 0.16, 0.3)
             draw.via(1, x, y_links[net])
+
+    # bus P spines, each as long as its connections
+    for side, name in ((0, "bus_p"), (1, "bus_n")):
+        draw = Side(top, side, x_centre)
+        draw.vwire("met2", spine["near"], min(bus_rows[name]) - 0.16, max(bus_rows[name]) + 0.16, 0.2)
+        draw.label(name, "met2_label", spine["near"], min(bus_rows[name]))
 
     # links between the halves, below the array
     for net in GLOBAL_NETS:
