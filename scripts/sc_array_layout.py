@@ -307,7 +307,8 @@ def capacitor(draw, cx, cy, plate_a=None):
     site side, or 'dummy' to tie the top plate to the bottom plate."""
     draw.box("capm", cx, cy, cx + 5, cy + 5)
     draw.box("met3", cx - 0.14, cy - 0.14, cx + 5.14, cy + 5.14)
-    draw.box("met4", cx, cy, cx + 5, cy + 5)
+    # the top plate's met4 stays 0.5 um inside capm, which halves its fringe to plate A
+    draw.box("met4", cx + 0.5, cy + 0.5, cx + 4.5, cy + 4.5)
     for i in range(4):
         for j in range(4):
             draw.square("via3", cx + 0.7 + 1.2 * i, cy + 0.7 + 1.2 * j, 0.1)
@@ -315,7 +316,7 @@ def capacitor(draw, cx, cy, plate_a=None):
         draw.box("met3", cx - 0.8, cy - 0.14, cx, cy + 5.14)
         draw.via(2, cx - 0.5, cy + 2.6)
     elif plate_a == "dummy":
-        draw.box("met4", cx + 5, cy + 2.2, cx + 5.5, cy + 2.8)
+        draw.box("met4", cx + 4.5, cy + 2.2, cx + 5.5, cy + 2.8)
         draw.square("via3", cx + 5.3, cy + 2.5, 0.1)
     elif plate_a is not None:
         if plate_a > cy:
@@ -439,7 +440,7 @@ def main(path):
                 arm = y0 + SLOT_BASE + SLOT_PITCH * LONG_SLOTS["a_n"] - ROW * (1 - side)
                 capacitor(draw, x_cap, y0 + 0.44, arm)
             draw.place(site, x_site, y0)
-            draw.hwire("met4", y0 + 1.0, x_cap + 5.0, x_site + 0.85, 0.6)
+            draw.hwire("met4", y0 + 1.0, x_cap + 4.5, x_site + 0.85, 0.6)
 
             # site tracks to the central spines; keep units join bus P crossed
             straight = "bus_p" if polarity == "p" else "bus_n"
