@@ -232,11 +232,11 @@ SITE_WIDTH = SITE_OFFSET + PITCH * len(SITE_DEVICES)
 # and the clamp lines apart, since their load sets how soon the clamp opens
 LONG_NETS = ["clamp", None, "clampb", None, "share", "sharb", "vss", "a_n", "vss"]
 # and their met4 slots along the capacitor row: plate A and its shields next to the
-# capacitors, whose top plates float while they hold, the gate lines above, and the
-# top slot left empty, since the plate B tab of the row above passes near it
+# capacitors, whose top plates float while they hold, the gate lines above, and one
+# more shield in the top slot, below the plate B tab of the row above
 # Slot 2 is the lowest that keeps a downward plate A arm 1.34 um from the capacitor below.
-LONG_SLOTS = {"a_n": 2, "share": 4, "sharb": 5, "clamp": 6, "clampb": 8}
-SHIELD_SLOTS = (1, 3)
+LONG_SLOTS = {"a_n": 2, "clamp": 4, "clampb": 6, "share": 7, "sharb": 8}
+SHIELD_SLOTS = ((1,), (3, 9))
 
 
 def make_logic():
@@ -418,13 +418,14 @@ def main(path):
             # vss shields beside plate A in the channel and along the row, fed from the tile's vss track
             y = y0 + LOGIC_TRACK["vss"]
             draw.hwire("met1", y, x_logic + logic_spans["vss"][1], max(shields), 0.26)
-            for x, slot_index in zip(shields, SHIELD_SLOTS):
-                slot = run + SLOT_BASE + SLOT_PITCH * slot_index
+            for x, slot_indices in zip(shields, SHIELD_SLOTS):
+                slots = [run + SLOT_BASE + SLOT_PITCH * index for index in slot_indices]
                 draw.via(1, x, y)
                 draw.via(2, x, y)
-                draw.vwire("met3", x, min(y, a_range[0] - 0.5, slot), max(a_range[1] + 0.5, slot), 0.3)
-                draw.via(3, x, slot)
-                draw.hwire("met4", slot, x, 2 * x_centre - (x_cap + 5.2), 0.34)
+                draw.vwire("met3", x, min([y, a_range[0] - 0.5] + slots), max([a_range[1] + 0.5] + slots), 0.3)
+                for slot in slots:
+                    draw.via(3, x, slot)
+                    draw.hwire("met4", slot, x, 2 * x_centre - (x_cap + 5.2), 0.34)
 
         # sites: the p capacitor in row A of each band, in row B the n capacitor of the unit across
         for row in range(2 * BANDS):
