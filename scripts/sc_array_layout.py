@@ -15,8 +15,8 @@ LAYERS = {
 
 PITCH = 1.8          # device slot
 TRACK = 0.5          # met1 track pitch
-BAND = 24.8          # two site rows, one logic tile
-ROW = 12.4
+BAND = 23.52         # two site rows, one logic tile
+ROW = 11.76
 BANDS = 10
 CHANNEL_PITCH = 0.7  # met3 verticals
 SLOT_BASE, SLOT_PITCH = 6.1, 0.64   # met4 slots above each capacitor row
@@ -217,11 +217,9 @@ SITE_GATES = ["clamp", "clampb", "share", "sharb"]
 SITE_DEVICES = [
     ("ptap", "vss"),
     ("nl", 2.0, 0.15, "vcm", "clamp", "b"),
-    None,
     ("ntap", "vdd"),
     ("p", 4.0, 0.15, "vcm", "clampb", "b"),
     ("pl", 0.42, 0.35, "b", "sharb", "bus"),
-    None,
     ("nl", 0.5, 0.15, "bus", "share", "b"),
 ]
 SITE_DROP = 2.6      # first gate drop from a met4 slot, inside the site cell, 2 um from plate B's
@@ -307,11 +305,11 @@ def capacitor(draw, cx, cy, plate_a=None):
     site side, or 'dummy' to tie the top plate to the bottom plate."""
     draw.box("capm", cx, cy, cx + 5, cy + 5)
     draw.box("met3", cx - 0.14, cy - 0.14, cx + 5.14, cy + 5.14)
-    # the top plate's met4 stays 0.5 um inside capm, which halves its fringe to plate A
-    draw.box("met4", cx + 0.5, cy + 0.5, cx + 4.5, cy + 4.5)
-    for i in range(4):
-        for j in range(4):
-            draw.square("via3", cx + 0.7 + 1.2 * i, cy + 0.7 + 1.2 * j, 0.1)
+    # top plate contacts in one column on the site's side; a wider met4 cover only
+    # adds wiring capacitance to plate A
+    draw.box("met4", cx + 4.1, cy + 0.5, cx + 4.5, cy + 4.5)
+    for j in range(4):
+        draw.square("via3", cx + 4.3, cy + 0.7 + 1.2 * j, 0.1)
     if plate_a == "left":
         draw.box("met3", cx - 0.8, cy - 0.14, cx, cy + 5.14)
         draw.via(2, cx - 0.5, cy + 2.6)
