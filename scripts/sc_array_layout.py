@@ -165,10 +165,11 @@ def row_of_devices(cell, devices, tracks, base_y):
 # coupled into it while plate B floats moves its charge. Its tracks therefore run
 # between vss shields, as far as the capacitor and the channel. The clamp lines sit
 # apart, since their opposite edges slowed each other.
-LOGIC_NETS = ["pre_p", "vss", "pre_n", "vdd", "ph1", "ph1e", "ph2", "w", "r",
+# The preamp lines each run between two supply tracks, so that both see one load.
+LOGIC_NETS = ["shield0", "pre_p", "vss", "pre_n", "vdd", "ph1", "ph1e", "ph2", "w",
               "clamp", "share", "clampb", "sharb", "shield", "a_p", "a_n", "shield2",
-              "samp", "sampb", "g1a", "g2a", "g3a", "wn", "rn"]
-GLOBAL_NETS = LOGIC_NETS[:7]
+              "samp", "sampb", "g1a", "g2a", "g3a", "r", "wn", "rn"]
+GLOBAL_NETS = LOGIC_NETS[1:8]
 LOGIC_TRACK = {net: 3.3 + TRACK * index for index, net in enumerate(LOGIC_NETS)}
 LOGIC_DEVICES = [
     ("ptap", "vss"),
@@ -240,7 +241,7 @@ SHIELD_SLOTS = ((1,), (3, 9))
 def make_logic():
     cell = layout.create_cell("sc_unit_logic")
     spans, width = row_of_devices(cell, LOGIC_DEVICES, LOGIC_TRACK, 0.4)
-    for net in ("shield", "shield2"):
+    for net in ("shield0", "shield", "shield2"):
         hwire(cell, "met1", LOGIC_TRACK[net], 0.0, width, 0.26)
         spans[net] = (0.0, width)
     return cell, spans, width
@@ -330,8 +331,10 @@ def main(path):
     site = make_site()
 
     # floorplan of the left half; the right half is its mirror about x_centre
-    outer = dict(zip(GLOBAL_NETS, (1.0, 3.0, 5.0, 7.0, 8.0, 8.8, 9.6)))
-    x_logic = 11.0
+    # outer spines: each preamp line between two supplies, the second vss before the phases
+    outer = {"vss": 1.0, "pre_p": 3.0, "vdd": 5.0, "pre_n": 7.0, "ph1": 10.0, "ph1e": 10.8, "ph2": 11.6}
+    vss_second = 9.0
+    x_logic = 13.0
     x_channel = x_logic + logic_width + 1.0
     x_dummy = x_channel + 10 * len(LONG_NETS) * CHANNEL_PITCH + 2.5
     x_cap = x_dummy + 8.0
@@ -342,7 +345,9 @@ def main(path):
     spine = {"vcm": x_cap + 6.4, "vss": x_cap + 7.2, "vdd": x_cap + 8.0,
              "near": x_centre - 1.0, "far": x_centre + 1.0}
     y_top = BANDS * BAND
-    y_links = dict(zip(GLOBAL_NETS + ["vcm"], (-14.0, -16.0, -18.0, -20.0, -21.0, -21.8, -22.6, -24.0)))
+    y_links = {"pre_p": -14.0, "vss": -16.0, "pre_n": -18.0, "vdd": -20.0, "vcm": -22.0,
+               "ph1": -23.0, "ph1e": -23.8, "ph2": -24.6}
+    y_shield = -12.0
 
     # unit placement: compare units 18 and 19 in band 5, nearest the centre
     keep = iter(range(18))
@@ -364,9 +369,11 @@ def main(path):
                 y = y0 + LOGIC_TRACK[net]
                 draw.hwire("met1", y, outer[net] - 0.16, x_logic + logic_spans[net][0], 0.26)
                 draw.via(1, outer[net], y)
-            for net in ("shield", "shield2"):
+            draw.via(1, vss_second, y0 + LOGIC_TRACK["vss"])
+            for net in ("shield0", "shield", "shield2"):
                 y = y0 + LOGIC_TRACK[net]
-                draw.hwire("met1", y, outer["vss"] - 0.16, x_cap - 1.0, 0.26)
+                end = x_logic if net == "shield0" else x_cap - 1.0
+                draw.hwire("met1", y, outer["vss"] - 0.16, end, 0.26)
                 draw.via(1, outer["vss"], y)
             for net in ("wn", "rn"):
                 y = y0 + LOGIC_TRACK[net]
@@ -478,6 +485,10 @@ def main(path):
         for net, x in outer.items():
             draw.vwire("met2", x, y_links[net] - 0.16, y_top - BAND + LOGIC_TRACK[net] + 0.16, 0.3)
             draw.via(1, x, y_links[net])
+        draw.vwire("met2", vss_second, y_links["vss"] - 0.16, y_top - BAND + LOGIC_TRACK["vss"] + 0.16, 0.3)
+        for x in (outer["vss"], vss_second):
+            draw.via(1, x, y_links["vss"])
+            draw.via(1, x, y_shield)
 
     # bus P spines, each as long as its connections
     for side, name in ((0, "bus_p"), (1, "bus_n")):
@@ -485,7 +496,8 @@ def main(path):
         draw.vwire("met2", spine["near"], min(bus_rows[name]) - 0.16, max(bus_rows[name]) + 0.16, 0.2)
         draw.label(name, "met2_label", spine["near"], min(bus_rows[name]))
 
-    # links between the halves, below the array
+    # links between the halves, below the array, with a vss shield above pre_p's
+    hwire(top, "met1", y_shield, outer["vss"] - 0.2, 2 * x_centre - outer["vss"] + 0.2, 0.3)
     for net in GLOBAL_NETS:
         hwire(top, "met1", y_links[net], outer[net] - 0.2, 2 * x_centre - outer[net] + 0.2, 0.3)
         top.shapes(layer["met1_label"]).insert(db.DText(net, db.DTrans(x_centre - 10.0, y_links[net])))
