@@ -27,7 +27,8 @@ rph2 ph2_hold ph2 50
 rsamp samp_src samp2 50
 rstrobe strobe_src strobe 50
 
-* preamp stand-in: the first sample in periods 0 and 1, the second from the middle of ph2 in period 1, 3 kOhm a side
+* preamp outputs through 3 kOhm a side: the first sample in periods 0 and 1, the second
+* from the middle of ph2 in period 1
 vpre_p pre_p_src 0 pwl(0 {common+first/2} {period+50n} {common+first/2} {period+51n} {common+second/2})
 vpre_n pre_n_src 0 pwl(0 {common-first/2} {period+50n} {common-first/2} {period+51n} {common-second/2})
 rpre_p pre_p_src pre_p 3k

@@ -9,8 +9,7 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "via4": (71, 44), "met5": (72, 20),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met5_label": (72, 5),
+    "met1_label": (68, 5), "met2_label": (69, 5),
 }
 
 PITCH = 1.8          # device slot
@@ -34,7 +33,7 @@ def square(cell, name, x, y, half):
     box(cell, name, x - half, y - half, x + half, y + half)
 
 
-# vias, each with its landing pads
+# draw vias with their landing pads
 def via1(cell, x, y):
     square(cell, "via1", x, y, 0.075)
     square(cell, "met1", x, y, 0.16)
@@ -53,12 +52,6 @@ def via3(cell, x, y, pad=0.19):
     square(cell, "met4", x, y, 0.17)
 
 
-def via4(cell, x, y):
-    square(cell, "via4", x, y, 0.4)
-    square(cell, "met4", x, y, 0.6)
-    square(cell, "met5", x, y, 0.75)
-
-
 def hwire(cell, name, y, x1, x2, width):
     box(cell, name, x1, y - width / 2, x2, y + width / 2)
 
@@ -73,9 +66,8 @@ def contact_to_met2(cell, x, y):
     via1(cell, x, y)
 
 
+# draw one MOSFET, gate at x and diffusion from y, and return its source, gate and drain pins on met2
 def transistor(cell, x, y, kind, w, l):
-    """Draws one MOSFET with its gate at x and its diffusion from y; returns the
-    (x, y) of the source, gate and drain pins on met2."""
     half = l / 2
     contact_x = half + 0.055 + 0.085
     reach = half + 0.055 + 0.17 + 0.06
@@ -85,7 +77,7 @@ def transistor(cell, x, y, kind, w, l):
     if kind.endswith("l"):
         box(cell, "lvtn", x - half - 0.18, y - 0.18, x + half + 0.18, y + w + 0.18)
 
-    # gate and its contact above the diffusion
+    # draw the gate and its contact above the diffusion
     gate_y = y + w + 0.4
     box(cell, "poly", x - half, y - 0.13, x + half, gate_y)
     box(cell, "poly", x - max(half, 0.135), gate_y - 0.165, x + max(half, 0.135), gate_y + 0.165)
@@ -93,7 +85,7 @@ def transistor(cell, x, y, kind, w, l):
     square(cell, "npc", x, gate_y, 0.185)
     contact_to_met2(cell, x, gate_y)
 
-    # source and drain contacts, jogged out on li1 to their pins
+    # jog the source and drain contacts out to their pins on li1
     count = max(1, int((w - 0.08 + 0.17) / 0.34 + 1e-6))
     span = 0.34 * count - 0.17
     first = y + (w - span) / 2
@@ -111,8 +103,8 @@ def transistor(cell, x, y, kind, w, l):
     return pins[0], (x, gate_y), pins[1]
 
 
+# draw a substrate or well tie and return its pin
 def tap(cell, x, y, kind):
-    """Draws a substrate (ptap) or well (ntap) tie; returns its met2 pin."""
     box(cell, "tap", x - 0.25, y, x + 0.25, y + 0.5)
     box(cell, "psdm" if kind == "ptap" else "nsdm", x - 0.375, y - 0.125, x + 0.375, y + 0.625)
     square(cell, "licon", x, y + 0.25, 0.085)
@@ -120,10 +112,8 @@ def tap(cell, x, y, kind):
     return (x, y + 0.25)
 
 
+# place devices one slot each, left to right, and join every pin to its net's met1 track
 def row_of_devices(cell, devices, tracks, base_y):
-    """Places devices left to right, one slot each, and joins every pin to its
-    net's met1 track with a met2 stub. devices: (kind, w, l, source, gate, drain)
-    or (tap kind, net) or None for an empty slot. Returns the x span of each track."""
     spans = {}
     nwell = []
     x = PITCH / 2
@@ -150,6 +140,8 @@ def row_of_devices(cell, devices, tracks, base_y):
             low, high = spans.get(net, (pin_x, pin_x))
             spans[net] = (min(low, pin_x), max(high, pin_x))
         x += PITCH
+
+    # cover the pfets and their ties with one well, then draw the tracks
     if nwell:
         left = min(point[0] for point in nwell) - 0.18
         right = max(point[0] for point in nwell) + 0.18
@@ -160,7 +152,7 @@ def row_of_devices(cell, devices, tracks, base_y):
     return spans, x - PITCH / 2
 
 
-# one unit's logic: plate A sampling and short, select drivers and the local gates
+# unit logic: plate A sampling and short, select drivers, local gates
 # Plate A is sampled when the clamp opens and floats until its transfer, and any edge
 # coupled into it while plate B floats moves its charge. Its tracks therefore run
 # between vss shields, as far as the capacitor and the channel. The clamp lines sit
@@ -209,7 +201,7 @@ LOGIC_DEVICES = [
     ("ptap", "vss"),
 ]
 
-# plate B switches of one capacitor: clamp to vcm and share to bus P
+# site: plate B switches of one capacitor, clamp to vcm and share to bus P
 # The bus track runs below the devices, where no slot passes over it, so that the
 # switch pins reach it by short stubs.
 SITE_TRACK = {"b": 5.5, "vcm": 6.0, "vss": 6.5, "vdd": 7.0, "clamp": 7.8, "share": 8.3,
@@ -253,13 +245,13 @@ def make_site():
     spans, width = row_of_devices(inner, SITE_DEVICES, SITE_TRACK, 0.6)
     cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(SITE_OFFSET, 0)))
 
-    # gate and supply tracks from the capacitor's side, the bus track to the far end
+    # run gate and supply tracks from the capacitor's side and the bus track to the far end
     for net in SITE_GATES + ["vcm", "vss", "vdd"]:
         hwire(cell, "met1", SITE_TRACK[net], 0.0, SITE_OFFSET + spans[net][0], 0.26)
     hwire(cell, "met1", SITE_TRACK["bus"], SITE_OFFSET + spans["bus"][1], SITE_WIDTH, 0.26)
     hwire(cell, "met1", SITE_TRACK["b"], 0.44, SITE_OFFSET + spans["b"][0], 0.26)
 
-    # plate B drop from the top plate tab on met4 down to the b track
+    # drop plate B from the top plate's tab on met4 to the b track
     via3(cell, 0.6, 1.0, pad=0.25)
     via2(cell, 0.6, 1.0, pad=0.25)
     vwire(cell, "met2", 0.6, 1.0, SITE_TRACK["b"], 0.3)
@@ -267,9 +259,8 @@ def make_site():
     return cell
 
 
+# drawing in the left half's coordinates, mirrored about x_centre for the right half
 class Side:
-    """Draws into the top cell in the left half's coordinates, mirrored about
-    x_centre for the right half."""
 
     def __init__(self, cell, side, centre):
         self.cell, self.side, self.centre = cell, side, centre
@@ -290,7 +281,7 @@ class Side:
         vwire(self.cell, name, self.x(x), min(y1, y2), max(y1, y2), width)
 
     def via(self, number, x, y, **pad):
-        (via1, via2, via3, via4)[number - 1](self.cell, self.x(x), y, **pad)
+        (via1, via2, via3)[number - 1](self.cell, self.x(x), y, **pad)
 
     def place(self, cell, x, y):
         trans = db.DTrans(x, y) if self.side == 0 else db.DTrans(db.DTrans.M90, self.x(x), y)
@@ -300,10 +291,9 @@ class Side:
         self.cell.shapes(layer[name]).insert(db.DText(text, db.DTrans(self.x(x), y)))
 
 
+# draw one 5 um x 5 um MIM capacitor from (cx, cy), with plate A landed on the logic
+# side ("left"), an arm to the met4 slot at y = plate_a, or both plates tied ("dummy")
 def capacitor(draw, cx, cy, plate_a=None):
-    """Draws one 5 um x 5 um MIM capacitor with capm from (cx, cy). plate_a: 'left'
-    for a via2 landing on the logic side, a y for an arm up to a met4 slot on the
-    site side, or 'dummy' to tie the top plate to the bottom plate."""
     draw.box("capm", cx, cy, cx + 5, cy + 5)
     draw.box("met3", cx - 0.14, cy - 0.14, cx + 5.14, cy + 5.14)
     # top plate contacts in one column on the site's side; a wider met4 cover only
@@ -330,8 +320,8 @@ def main(path):
     logic, logic_spans, logic_width = make_logic()
     site = make_site()
 
-    # floorplan of the left half; the right half is its mirror about x_centre
-    # outer spines: each preamp line between two supplies, the second vss before the phases
+    # lay out the left half, which the right half mirrors about x_centre
+    # Each preamp spine runs between two supplies, the second vss before the phases.
     outer = {"vss": 1.0, "pre_p": 3.0, "vdd": 5.0, "pre_n": 7.0, "ph1": 10.0, "ph1e": 10.8, "ph2": 11.6}
     vss_second = 9.0
     x_logic = 13.0
@@ -340,8 +330,8 @@ def main(path):
     x_cap = x_dummy + 8.0
     x_site = x_cap + 8.6
     x_centre = x_site + SITE_WIDTH + 1.6
-    # spines in each half's own coordinates: the supplies between the capacitors and the
-    # sites, and bus P alone in the centre, the near bus being bus_p on the left
+    # Supply spines run between the capacitors and the sites, and bus P alone in the
+    # centre, the near bus being bus_p on the left.
     spine = {"vcm": x_cap + 6.4, "vss": x_cap + 7.2, "vdd": x_cap + 8.0,
              "near": x_centre - 1.0, "far": x_centre + 1.0}
     y_top = BANDS * BAND
@@ -349,7 +339,7 @@ def main(path):
                "ph1": -23.0, "ph1e": -23.8, "ph2": -24.6}
     y_shield = -12.0
 
-    # unit placement: compare units 18 and 19 in band 5, nearest the centre
+    # place compare units 18 and 19 in band 5, nearest the centre
     keep = iter(range(18))
     units = {}
     for band in range(BANDS):
@@ -360,7 +350,7 @@ def main(path):
     for side in (0, 1):
         draw = Side(top, side, x_centre)
 
-        # logic tiles and their global nets
+        # place the logic tiles and join their global nets
         for band in range(BANDS):
             y0 = band * BAND
             unit = units[(band, side)]
@@ -380,7 +370,7 @@ def main(path):
                 draw.hwire("met1", y, 0.0, x_logic + logic_spans[net][0], 0.26)
                 draw.label("%s%d" % (net, unit), "met1_label", 0.2, y)
 
-            # plate A and the plate B gates to this unit's p capacitor, beside the tile
+            # wire plate A and the plate B gates to the unit's p capacitor beside the tile
             y = y0 + LOGIC_TRACK["a_p"]
             draw.hwire("met1", y, x_logic + logic_spans["a_p"][1], x_cap - 0.5, 0.26)
             draw.via(1, x_cap - 0.5, y)
@@ -388,8 +378,8 @@ def main(path):
             for net in SITE_GATES:
                 draw.hwire("met1", y0 + LOGIC_TRACK[net], x_logic + logic_spans[net][1], x_site + 0.2, 0.26)
 
-            # long wires to the n capacitor at the mirrored place, in row B of band 9 - band
-            # The left half's run along row B, the right half's along row A below it.
+            # wire the unit to its n capacitor, in row B of band 9 - band across the centre
+            # The left half's wires run along row B and the right half's along row A below it.
             target = (BANDS - 1 - band) * BAND + ROW
             run = target if side == 0 else target - ROW
             shields = []
@@ -420,7 +410,7 @@ def main(path):
                     draw.via(1, end, track)
                 draw.hwire("met4", slot, x, end, 0.34)
 
-            # vss shields beside plate A in the channel and along the row, fed from the tile's vss track
+            # shield plate A in the channel and along the row, from the tile's vss track
             y = y0 + LOGIC_TRACK["vss"]
             draw.hwire("met1", y, x_logic + logic_spans["vss"][1], max(shields), 0.26)
             for x, slot_indices in zip(shields, SHIELD_SLOTS):
@@ -432,7 +422,7 @@ def main(path):
                     draw.via(3, x, slot)
                     draw.hwire("met4", slot, x, 2 * x_centre - (x_cap + 5.2), 0.34)
 
-        # sites: the p capacitor in row A of each band, in row B the n capacitor of the unit across
+        # place the sites: row A holds a p capacitor, row B the n capacitor of a unit across
         for row in range(2 * BANDS):
             y0 = row * ROW
             band = row // 2
@@ -448,7 +438,7 @@ def main(path):
             draw.place(site, x_site, y0)
             draw.hwire("met4", y0 + 1.0, x_cap + 4.5, x_site + 0.85, 0.6)
 
-            # site tracks to the central spines; keep units join bus P crossed
+            # join the site to the spines, keep units to bus P crossed
             straight = "bus_p" if polarity == "p" else "bus_n"
             crossed = "bus_n" if polarity == "p" else "bus_p"
             bus = straight if unit >= 18 else crossed
@@ -463,7 +453,7 @@ def main(path):
             draw.via(1, spine[name], y)
             bus_rows.setdefault(bus, []).append(y)
 
-        # dummy ring: the outer column and the rows above and below, both plates on vss
+        # ring the capacitors with dummies, both plates on vss
         for row in range(-1, 2 * BANDS + 1):
             capacitor(draw, x_dummy, row * ROW + 0.44, "dummy")
         for row in (-1, 2 * BANDS):
@@ -476,12 +466,12 @@ def main(path):
         draw.hwire("met1", -ROW + 3.0, x_cap + 5.3, spine["vss"], 0.3)
         draw.via(1, spine["vss"], -ROW + 3.0)
 
-        # supply spines, and bus P in the centre, the far bus being the other half's near one
+        # draw the supply spines
         for name in ("vdd", "vss", "vcm"):
             draw.vwire("met2", spine[name], y_links[name] - 0.16, y_top, 0.3)
             draw.via(1, spine[name], y_links[name])
 
-        # outer spines of the global nets
+        # draw the outer spines
         for net, x in outer.items():
             draw.vwire("met2", x, y_links[net] - 0.16, y_top - BAND + LOGIC_TRACK[net] + 0.16, 0.3)
             draw.via(1, x, y_links[net])
@@ -490,13 +480,13 @@ def main(path):
             draw.via(1, x, y_links["vss"])
             draw.via(1, x, y_shield)
 
-    # bus P spines, each as long as its connections
+    # draw bus P, each spine as long as its connections
     for side, name in ((0, "bus_p"), (1, "bus_n")):
         draw = Side(top, side, x_centre)
         draw.vwire("met2", spine["near"], min(bus_rows[name]) - 0.16, max(bus_rows[name]) + 0.16, 0.2)
         draw.label(name, "met2_label", spine["near"], min(bus_rows[name]))
 
-    # links between the halves, below the array, with a vss shield above pre_p's
+    # link the halves below the array, with a vss shield above pre_p
     hwire(top, "met1", y_shield, outer["vss"] - 0.2, 2 * x_centre - outer["vss"] + 0.2, 0.3)
     for net in GLOBAL_NETS:
         hwire(top, "met1", y_links[net], outer[net] - 0.2, 2 * x_centre - outer[net] + 0.2, 0.3)
