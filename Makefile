@@ -16,9 +16,9 @@ cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pi
 test -s $@
 endef
 
-.PHONY: all logic walk synth layout layout-png test signoff check search crossings clean
+.PHONY: all logic walk synth layout layout-png extract test signoff check search crossings clean
 
-all: logic walk synth layout
+all: logic walk synth layout extract
 
 # logic for d_cosim inside ngspice, built by Verilator
 logic: $(BUILD)/logic/batrel_pins.so
@@ -49,6 +49,15 @@ layout: $(BUILD)/layout/sc_array.gds
 $(BUILD)/layout/sc_array.gds: scripts/sc_array_layout.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
+
+# the array as extracted for the receiver benches, with its smallest couplings moved to ground
+# Couplings under 0.1 fF are 5,126 of the 8,087 capacitors and 1.9% of the capacitance, and moving
+# them cut the receiver's CPU time by a quarter. Every coupling of bus P stays.
+extract: $(BUILD)/extracted/sc_array.lumped.spice
+
+$(BUILD)/extracted/sc_array.lumped.spice: $(BUILD)/layout/sc_array.gds scripts/lump_couplings.py circuits/sc_array.spice circuits/sc_unit.spice circuits/driver.spice
+	signoff extract signoff/sc_array.toml sc_array > $(BUILD)/layout/extract.log 2>&1 || { tail -20 $(BUILD)/layout/extract.log; exit 1; }
+	python3 scripts/lump_couplings.py $(BUILD)/extracted/sc_array.spice $@ 1e-16 bus_p bus_n
 
 # the picture of the array in the documents, committed
 layout-png: $(BUILD)/layout/sc_array.gds

@@ -9,9 +9,9 @@ Batrel sampling array, equal and unequal pairs
 .param write_at = 50n
 .param read_at = 19n
 
-* share scale 2 Cs / (2 Cs + Cp) at ss, tt and ff, from bench bus_cap on the schematic
-* (runs buscap_ss, buscap_tt and buscap_ff: Cs 61.3, 53.0 and 45.5 fF, bus P 55.8, 53.7 and 51.7 fF a side)
-.param share_scale = {vdd < 1.75 ? 0.658 : (vdd > 1.85 ? 0.604 : 0.632)}
+* share scale 2 Cs / (2 Cs + Cp) at ss, tt and ff, from bench sc_array_pair on the extracted array
+* (Cs 61.4, 53.0 and 45.5 fF, Cp with the sharing units' plate B 89.0, 87.4 and 85.6 fF)
+.param share_scale = {vdd < 1.75 ? 0.580 : (vdd > 1.85 ? 0.515 : 0.548)}
 vscale scale_level 0 {share_scale}
 
 vdd vdd 0 {vdd}

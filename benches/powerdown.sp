@@ -4,7 +4,7 @@ Batrel power-down current
 * Each receiver block draws its supply through a sense resistor of its own.
 
 .param data_mv = 100
-.param carrier_deg = -124
+.param carrier_deg = -128
 .param interferer_gain = 3.98
 .include ../circuits/receiver.spice
 .include $ROOT/build/logic/batrel_pins.cells.spice

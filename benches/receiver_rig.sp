@@ -5,18 +5,14 @@
 .include ../circuits/receiver.spice
 
 * carrier phase for samples on zero crossings, ss, ff and tt
-* Each value is fitted from the ratio of the zero to the peak samples of bus P in a flipped symbol,
-* in 2.1 us runs of this rig on the schematic at data_mv = 100. Check runs final2_ss, final2_tt and
-* final_ff read those zero samples at 6.9, 1.3 and 3.2 mV (ss), 8.1, -7.7 and 8.6 mV (tt) and -1.0,
-* -1.2 and -0.9 mV (ff) against peaks of 221 to 258 mV, so ss and ff sit within 0.5 deg of the
-* crossings and tt 1.8 deg past them. Against the tt crossing, ss needs 18.4 deg more and ff 9.2 deg
-* less. Bench preamp_ac's sampled_phase_20mhz_deg gives 13.1 and 10.7 deg of that, and the ph1e
-* fall in these runs (32.06, 31.89 and 31.59 ns) takes back 1.3 and adds 2.1, which leaves 6.6 deg
-* at ss and 0.6 at ff. At ss the data and interferer swing slows the unit's sampling switches beyond
-* their small-signal lag, which an AC figure cannot show.
-* The clock starts 12.5 ns after enable, a quarter of a carrier period, so each fitted phase less
-* 90 deg keeps the samples on the same crossings.
-.param carrier_deg = {vdd < 1.75 ? -107 : (vdd > 1.85 ? -135 : -124)}
+* Each value is fitted from bus P in a flipped symbol, whose compared samples alternate between a
+* zero and a peak when the samples sit on carrier zero crossings: the zero samples give the angle
+* off the crossings as atan(zero/next peak). The values were first fitted on the schematic and
+* then moved by 4.7, 2.8 and 3.8 deg at ss, ff and tt for the extracted array and the preamp's
+* smaller load capacitor (2.65 us runs out_fit at data_mv = 100, zero samples 3 to 18 mV against
+* peaks of 193 to 216 mV before the move). The clock starts 12.5 ns after enable, a quarter of a
+* carrier period, which is in these values.
+.param carrier_deg = {vdd < 1.75 ? -112 : (vdd > 1.85 ? -138 : -128)}
 .param interferer_gain = 3.98
 
 * integrate by Gear's method
@@ -26,8 +22,8 @@
 .option method=gear
 
 * solve by KLU
-* On a 2 us slice at tt, KLU took 204 to 218 CPU s against 280 s for Sparse 1.3, with the integrator
-* level equal within 1 uV.
+* Against Sparse 1.3 on the receiver deck at tt, ss and ff (runs out_sparse and out_klu), KLU gave
+* every decision the same and every end-of-window level within 3.7 mV in 0.7 of the time.
 .option klu
 
 vdd vdd 0 {vdd}

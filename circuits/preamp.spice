@@ -27,7 +27,7 @@ xrl_p vdd out_p vss sky130_fd_pr__res_high_po w=0.35 l=3 ; 3.5 kOhm, 12 dB with 
 xrl_n vdd out_n vss sky130_fd_pr__res_high_po w=0.35 l=3
 
 * load pole near 30 MHz
-xcl out_p out_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 450 fF differential
+xcl out_p out_n sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 ; 365 fF differential, with the drawn array's 200 fF of preamp wiring a side
 cwo_p out_p vss 30f ; wire to the array
 cwo_n out_n vss 30f
 .ends preamp

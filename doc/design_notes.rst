@@ -39,6 +39,12 @@ Trim in the wrong direction
 Trim too coarse and on the wrong nodes
    The first trim stepped by 5.4 mV with over 80 mV of range. Each bit now swaps a wide and a minimum MOS capacitor between the two sides, for a step of 1.7 mV and a range of 52 mV. On the stage nodes the trim also sped up its own side's latch node by charge sharing, which reversed the trim inside the slicer, so the trim now sits on the latch nodes.
 
+Slicer decision kept after a full-scale one
+   Between compares the slicer's bottom plates floated, and once the top plates had been reset they held the integrator level of the last track. At the next track they stepped to the new level, and the top plates followed them. The comparator resets the top plates only through its always-on low-Vt sample switch and its low-Vt reset switch in series, which sit near cut-off above vcm at ss and 1.7 V, so at the ph1e fall the top plates still carried part of the step, in the direction of the last decision. In ``slicer_memory`` at ss a level 20 mV below the threshold after a full-scale 1 read 1, and a level 20 mV above it after a full-scale 0 read 0, with 37.0 and -64.2 mV between the top plates at the release (run ``final_old_mem``). The bottom plates now stay on the threshold taps whenever the slicer neither tracks nor compares, so a track moves them only by the integrator's distance from the threshold. That alone read every decision right but left 3.05 mV at ss, because the track through standard-Vt switches near mid-rail and the comparator's reset path settled with a time constant near 15 ns. The track switches are now low-Vt, and low-Vt transmission gates reset the top plates straight to vcm in the ph1e of a track or auto-zero period. They are gated by that phase alone, so they are off in power-down. The residue is now -0.08, -0.03 and -0.07 mV at tt, ss and ff with every decision right (run ``final_new``), and the receiver deck at 300 mV reads 8 of 8 at ss with every 0 level at 36 mV or less (run ``out_s300``).
+
+Slicer auto-zero at ss
+   In the ``slicer`` bench the bottom plates floated at vcm until the first auto-zero period put them on the taps, and the top plates were reset for only the rest of that ph1e. At ss the first trial bit saw -35 mV between the top plates at its release and the next two about -7.7 and -2.0 mV, so the search ended at code 24 and left -8.0 mV. With the bottom plates held on the taps between compares, the search ends at code 16 and leaves 0.83 mV, with 0.11 mV at tt and 1.55 mV at ff (run ``final_new``).
+
 Sampling array
 --------------
 
@@ -120,4 +126,4 @@ Latch flipped by the integration method
 Open at the corners
 -------------------
 
-With these changes the mismatch bench reads 4 of 4 bits in every seed at ss and ff, with 1 levels 51 to 152 mV above the threshold and 0 levels 83 to 111 mV below it (runs ``mmf_ss`` and ``mmf_ff``). Still open are the slicer's auto-zero at ss, which ends at code 24 and leaves -8.0 mV in the slicer bench where code 16 leaves 1.8 mV, the OTA offset's tenth mismatch sample (-3.95 mV at tt against 3 mV), the first unequal pair after the integrator leaves reset in the array bench at ss (7.5% off), and the trim's slow walk after a slow supply ramp (about 40 us at ss). They stand in ``signoff/pending`` with their figures.
+With these changes the mismatch bench reads 4 of 4 bits in every seed at ss and ff, with 1 levels 51 to 152 mV above the threshold and 0 levels 83 to 111 mV below it (runs ``mmf_ss`` and ``mmf_ff``). Still open are the OTA offset's tenth mismatch sample (-3.95 mV at tt against 3 mV), the first unequal pair after the integrator leaves reset in the array bench at ss (7.5% off), and the trim's slow walk after a slow supply ramp (about 40 us at ss). They stand in ``signoff/pending`` with their figures.

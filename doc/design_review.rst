@@ -139,6 +139,39 @@ Review of the first landing
      - Run once outside CI: ss at 1.7 V and 0 C with high and with low passives, ff at 1.7 V and 70 C, and ff with high passives. Phase margin, CMFB settling, bias start-up, mux resistance, equal-pair residue and bus P capacitance hold at every crossing. Misses are listed in ``signoff/pending``: the OTA offset's tenth sample, the slicer's auto-zero at ss, unequal pairs at ss, and two comparator runs at ngspice's default tolerance (the comparator benches now set reltol=1e-4).
      - ``make crossings``, results in ``crossings/results.txt``.
 
+Review of the corner work
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 26 20
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Status
+     - Test or run
+   * - R12
+     - high
+     - CI took 222 CPU minutes on 8 cores, over 110 of the 120 minutes that a 2-core machine has. The receiver decks solve by KLU, and the benches are cut by measurement.
+     - CPU_STATUS
+     - README, table of bench CPU times and the CI run's wall and CPU time.
+   * - R13
+     - high
+     - The rig's symbol edges were fixed while the first window follows the corner's ready, so at 300 mV the first integrated slot took a pair of the previous symbol and read every 0 after a 1 at about 276 mV at tt. The rigs place each corner's edges from its first window, and the clock starts 12.5 ns after enable so that ready sits at least 12 ns from a logic clock edge at every corner.
+     - Fixed. The receiver deck prints first_window_offset = -1 at tt, ss and ff, and reads 8 of 8 bits at 100 and at 300 mV at every corner (runs ``out_r13b`` and ``out_s300``, schematic). Lock did not rise within the 10 us in these runs. In the review's runs it rose only with moved edges at ss and ff and moved the window in directions that do not follow the edge, so the search stays to be tuned on the model (R5).
+     - ``receiver`` bench at every corner (first_window_offset and every level). The 300 mV runs with ``signoff sim``, recorded in the README. The whole search from enable until lock at tt: open.
+   * - R14
+     - high
+     - The slicer's bottom plates floated between compares and its top plates kept the last decision's charge at ss, so every 0 after a full-scale 1 read 1 at 300 mV.
+     - SLICER_STATUS
+     - ``slicer_memory`` at every corner (rows slicer_memory_decisions and slicer_memory_residue). The receiver deck at 300 mV at ss.
+   * - R15
+     - high
+     - A move of the window to a later phase sliced a window a second time and overwrote its bit. A move to a later phase now waits for the new window's own slot 0, a move to an earlier phase goes one sample a window, only a full window is sliced, and dclk rises once for each bit.
+     - Fixed in the logic. ``tb_moves`` reads every bit on dclk through moves of 1, 2 and 5 samples later and 1, 2 and 4 earlier by the lock decision and one sample each way by tracking, with no lost, repeated or wrong bit. Two tracking cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, stay listed misses, because tracking does not follow them (R5). The receiver deck reads its bits on dclk.
+     - ``tb_moves`` in ``make test``, ``receiver`` bench.
+
 Second review of the plan
 -------------------------
 
