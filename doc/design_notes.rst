@@ -60,6 +60,33 @@ Slow share onto bus P
 Comparator that never decided on bus P
    With the first comparator, the strobe edge pulled the floating input gates from 0.88 to 0.59 V, so it did not decide on inputs below about 100 mV. The chopper then neither integrated nor dumped, and bus P carried its charge into the next share. The comparator with the strobe boost capacitors decides on 0.1 mV in the array bench.
 
+Array layout
+------------
+
+Bus P shorted by the compare units' mapping
+   The first LVS of the drawn array found bus_p and bus_n shorted, because each half of the layout script mapped the compare units onto its own nearer bus. The script now joins plate p to bus_p and plate n to bus_n for the compare units, and crossed for the keep units, in both halves.
+
+Samples lost at the sampling edge
+   The first extracted array read a transferred pair 63% off its ideal at tt (run ``pair_tt2``). The long plate A wires ran beside the clamp and share lines with about 31 fF between them, and the clamp lines' own 70 to 110 fF delayed the plate B clamp until it opened together with the sampling switches. Plate A now runs between vss shields from the unit to its capacitor, and the clamp lines are spaced apart, which brought the error to -6% (runs ``pair_tt3`` to ``pair_tt8``).
+
+A clamp line beside the next row's plate B
+   The arrangement of the row wires moved the pair error between -9% and +10% (runs ``pair_tt9`` and ``pair_tt10``), because a clamp line in the top slot of a row put 0.4 fF into the plate B of the row above, which for a compare unit is its own plate B. A vss shield now fills the top slot.
+
+Sampling capacitance larger than the device
+   The met4 cover over each top plate added 2.5 fF between plate A and plate B, so Cs was about 5% larger than the kit device. One via3 column and a met4 held 0.5 um inside capm cut it to 0.8 fF, and the pair error to 1% at tt (run ``pair_tt15``).
+
+Bus P capacitance
+   The first drawn bus P measured 153 fF a side, because the bus track ran the whole site beside vcm. Shorter tracks, the track below the switches, the supplies moved out of the centre, the spines trimmed to their last connection and the two share switches placed side by side in each site brought it to 55.2, 56.9 and 53.7 fF at tt, ss and ff against 60 fF. A bus on met5 was no better (130 fF), because Magic's fringe capacitance to the substrate is nearly the same for every metal and met5 must be 1.6 um wide.
+
+Preamp lines of unequal capacitance
+   pre_n first carried 198 fF and pre_p 170 fF, because only pre_n ran between two supply tracks. Both now do, with a vss link above pre_p's, and they carry 202 and 206 fF with equal coupling to the phases.
+
+Preamp gain with the drawn wiring
+   The drawn array loads each preamp output with about 200 fF of wiring, where the schematic had 30 fF, so the load pole moved down and the gain at 20 MHz fell to 12.18, 12.12 and 11.89 dB at tt, ss and ff (run ``out_extarr2``), below 12 dB at ff. The preamp's differential load capacitor is now 365 fF instead of 450 fF, which gives 12.49, 12.51 and 12.11 dB (run ``out_pre2``). The samples then moved 3.8, 4.7 and 2.8 degrees of carrier off the zero crossings at tt, ss and ff, and the receiver rig's carrier phases were fitted again (runs ``out_fit``).
+
+Receiver CPU time on the extracted array
+   The extracted array has 8,087 capacitors, and a 2 us slice of the receiver at tt took 222 CPU s on it against about 134 s on the schematic. Couplings under 0.1 fF that do not touch bus P make up 4,862 of them and 1.9% of the capacitance. The receiver configuration moves them to ground on both nets (``make extract``, ``scripts/lump_couplings.py``), which keeps every net's total capacitance and took the slice to 168 CPU s. The array's own configuration simulates Magic's full extraction.
+
 Receiver
 --------
 

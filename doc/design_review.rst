@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Batrel was reviewed before design work by readers who had no part in it, and the first landing was reviewed again by simulation. A second review of the plan added five cases. Each finding is kept here with its severity, the fix, its status on the schematic and the test or run that covers it. A status of *open* means that the test named is not built yet, and the item stands in ``signoff/pending``.
+The plan of Batrel was reviewed before design work by readers who had no part in it, and the first landing and the corner work were reviewed again by simulation. A second review of the plan added five cases. Each finding is kept here with its severity, the fix, its status on the schematic and the test or run that covers it. A status of *open* means that the test named is not built yet, and the item stands in ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -18,8 +18,8 @@ Review of the plan
    * - DR1
      - high
      - A window one sample early took a flipped carrier peak of the next symbol into a 0, which passed the threshold at 100 mV. Guard samples at both ends of the window are compared but dumped to vcm.
-     - Guards built in the logic and the chopper. At tt the receiver runs with the window one sample early. The early and late sweep at ss and ff is open.
-     - ``receiver`` bench (window one sample early, tt). Make target for early and late at 0 and 45 degrees: open.
+     - Guards built in the logic and the chopper. The receiver runs with the window one sample early at tt, ss and ff, and prints first_window_offset (-1). The early and late sweep at ss and ff is open.
+     - ``receiver`` bench (window one sample early, every corner). Make target for early and late at 0 and 45 degrees: open.
    * - DR2
      - high
      - The first edge search tied over four phases and locked blind. Whole windows are scored, the plateau centre is taken less a correction, lock needs evidence and a margin, and a leak lets the window track after lock.
@@ -154,7 +154,7 @@ Review of the corner work
    * - R12
      - high
      - CI took 222 CPU minutes on 8 cores, over 110 of the 120 minutes that a 2-core machine has. The receiver decks solve by KLU, and the benches are cut by measurement.
-     - CPU_STATUS
+     - Met. KLU gave every decision of Sparse 1.3 and every level within 3.7 mV in 0.7 of the time at tt, ss and ff (runs ``out_sparse`` and ``out_klu``). The power bench runs 2.6 us and the power-down bench 250 ns. With the extracted array, whose couplings under 0.1 fF the receiver configuration moves to ground, the whole CI took 22.3 minutes and 146.6 CPU minutes on 8 cores, and the array's own sign-off 2.9 CPU minutes more, against 160.
      - README, table of bench CPU times and the CI run's wall and CPU time.
    * - R13
      - high
@@ -164,7 +164,7 @@ Review of the corner work
    * - R14
      - high
      - The slicer's bottom plates floated between compares and its top plates kept the last decision's charge at ss, so every 0 after a full-scale 1 read 1 at 300 mV.
-     - SLICER_STATUS
+     - Fixed. The bottom plates stay on the threshold taps whenever the slicer neither tracks nor compares, the track switches are low-threshold, and low-threshold transmission gates reset the top plates straight to vcm in the ph1e of a track or auto-zero period. ``slicer_memory`` read two wrong decisions and -64.2 mV of top-plate residue at ss on the old slicer, and reads every decision right with -0.08, -0.03 and -0.07 mV at tt, ss and ff on the new one (runs ``final_old_mem`` and ``final_new``, schematic). The receiver deck at 300 mV at ss reads 6 of 8 with the old slicer and 8 of 8 with the new one (runs ``out_s300old`` and ``out_s300``). The same change brought the slicer's auto-zero at ss from -8.0 to 0.83 mV.
      - ``slicer_memory`` at every corner (rows slicer_memory_decisions and slicer_memory_residue). The receiver deck at 300 mV at ss.
    * - R15
      - high
@@ -202,8 +202,8 @@ Second review of the plan
    * - 4
      - high
      - Without a drawn and extracted array, every row passes on estimated parasitics, and a bad floorplan would be found late.
-     - Open.
-     - Array layout, its configuration of kind analog and its extracted bench: open.
+     - Answered with the drawn array. It passes DRC and LVS, and its extracted bus P measures 55.2, 56.9 and 53.7 fF a side at tt, ss and ff against 60 fF, with a transferred pair within 1.7% of its ideal. The estimates were low for the preamp lines, which carry about 200 fF a side against 30 fF and cut the preamp's gain at ff below 12 dB until its load capacitor was reduced. The receiver benches now simulate the extracted array.
+     - ``signoff/sc_array.toml`` (DRC, LVS, extraction, rows bus_p_parasitic and pair_error), and every receiver row on the extracted array in ``signoff/batrel.toml``.
    * - 5
      - medium
      - A start-up that relies on an edge can stay at zero current on a slow supply ramp with pd low. The bias has a static start-up branch that injects current while pd is low and the core is idle.

@@ -26,70 +26,99 @@ When pd falls, the bias starts and raises its ready flag. The logic leaves reset
 
 ## Results
 
-Every figure below comes from the schematic (kit device models with junction areas and estimated wire loads). No block has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built. The figures come from the whole sign-off run `signoff run signoff/batrel.toml` in CI (`bash .ci/run` in a fresh clone with an empty HOME, at commit "Record the corner work: design notes, review rows DR6, DR11, R1 to R4, R8, R11 and cases 2 and 5, and the pending list with the mismatch and acquisition rows met at ss and ff"), which ended SIGNOFF OPEN with the planted fault caught. tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
+The sampling array is drawn (`make layout`, `scripts/sc_array_layout.py`) and signed off on its own in `signoff/sc_array.toml`: DRC and LVS pass, and its rows run on Magic's extraction (capacitance only). Every receiver bench simulates that extracted array, with its couplings under 0.1 fF moved to ground (`make extract`), and the other blocks as schematics (kit device models with junction areas and estimated wire loads). The real-number model is not built. Unless a line says otherwise, the figures come from the whole sign-off run `signoff run signoff/batrel.toml` in a fresh clone with an empty HOME (`bash .ci/run`, commit 44630c4, "Simulate the receiver on the extracted array ..."). tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
 
-| Row | Limit | tt | ss | ff | Status |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| acquire_typical and acquire_every_corner, correct bits of 8 from enable, 100 mV data, interferer at +12 dB | at least 8 | 8 | 8 | 8 | met on the schematic |
-| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | met on the schematic |
-| ota_phase_margin, least loop phase margin of the integrator (degrees) | at least 55 | 64.4 | 65.4 | 65.7 | met on the schematic |
-| ota_phase_margin_slow, the same at ss, 0 and 70 C (degrees) | at least 55 | | 65.4 at 0 C, 66.3 at 70 C | | met on the schematic |
-| cmfb_settling, output common mode within 10 mV after enable (ns) | at most 1,000 | 713.9 | 715.1 | 710.7 | met on the schematic |
-| bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.2 | 75.7 | 46.9 | met on the schematic |
-| test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | met on the schematic |
-| active_power, receiver running from 1 to 3 us after enable (mW) | at most 3.4 | 1.35 | | | met on the schematic |
-| powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 0.54 | | | met on the schematic |
+| acquire_typical and acquire_every_corner, correct bits of 8 from enable, read on dclk, 100 mV data, interferer at +12 dB | at least 8 | 8 | 8 | 8 | extracted array |
+| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | extracted array |
+| ota_phase_margin, least loop phase margin of the integrator (degrees) | at least 55 | 64.4 | 65.4 | 65.7 | schematic |
+| ota_phase_margin_slow, the same at ss, 0 and 70 C (degrees) | at least 55 | | 65.4 at 0 C, 66.3 at 70 C | | schematic |
+| cmfb_settling, output common mode within 10 mV after enable (ns) | at most 1,000 | 713.9 | 715.1 | 710.7 | schematic |
+| bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.2 | 75.7 | 46.9 | schematic |
+| test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | schematic |
+| active_power, receiver running, one symbol from 1.6 us after enable (mW) | at most 3.4 | 1.45 | | | extracted array |
+| powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 0.55 | | | extracted array |
 
-The receiver bench prints the integrator's level at the end of each window, where the slicer stops tracking it. The lowest 1 level is 748, 727 and 607 mV at tt, ss and ff, the highest 0 level 12.4, 16.6 and 107.1 mV, and the threshold (th_p - th_n) 112.5, 106.2 and 118.7 mV. At ff the 0 levels after a 1 clear the threshold by only 11.6 mV, because the window starts one sample early there (DR1). The early and late sweep of DR1 is not run yet.
+The receiver bench places each corner's symbol edges from its first window, so that the window's guard slot takes the last sample before the edge and its first integrated slot the first sample after it, and prints that offset (first_window_offset = -1 at tt, ss and ff). It reads each bit at dclk's rising edge and counts a lost, repeated or extra bit as an error. The integrator's level at the end of each window, where the slicer stops tracking it, is at least 723, 677 and 702 mV for a 1 at tt, ss and ff, at most 14.2, 30.2 and 11.8 mV for a 0, against thresholds (th_p - th_n) of 112.5, 107.1 and 118.7 mV. Lock did not rise within the 10 us.
+
+The same deck was run once at 300 mV of data with `signoff sim ... --at data_mv=300`, outside CI, on the schematic with the estimated array wiring (runs `out_s300` and `out_s300old`).
+
+| 300 mV run | tt | ss | ff |
+|---|---|---|---|
+| correct bits of 8 | 8 | 8 | 8 |
+| lowest 1 level (mV) | 1,572 | 1,442 | 1,600 |
+| highest 0 level (mV) | 8.3 | 36.3 | 9.3 |
+| first_window_offset | -1 | -1 | -1 |
+| correct bits with the slicer before its memory fix | | 6 | |
 
 The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV, so the four bits hold every transition.
 
 | Mismatch run | tt 1 | tt 2 | tt 3 | ss 1 | ss 2 | ss 3 | ff 1 | ff 2 | ff 3 |
 |---|---|---|---|---|---|---|---|---|---|
-| lowest 1 level (mV) | 188.4 | 200.8 | 196.6 | 236.3 | 237.8 | 256.6 | 170.0 | 185.4 | 183.5 |
-| highest 0 level (mV) | 24.0 | 29.6 | 37.8 | -4.9 | 3.6 | 7.5 | 21.7 | 34.0 | 34.2 |
-| threshold (mV) | 112.7 | 114.0 | 111.2 | 106.4 | 107.6 | 105.0 | 118.9 | 120.3 | 117.3 |
-| slicer trim code | 16 | 19 | 20 | 24 | 24 | 30 | 11 | 17 | 15 |
+| lowest 1 level (mV) | 217.6 | 228.5 | 219.0 | 214.0 | 221.1 | 235.8 | 202.2 | 215.9 | 204.0 |
+| highest 0 level (mV) | -0.3 | 12.7 | 6.2 | 7.7 | 16.1 | 10.4 | -0.6 | 13.0 | 3.6 |
+| threshold (mV) | 112.7 | 114.0 | 111.2 | 106.3 | 107.5 | 104.9 | 118.9 | 120.3 | 117.3 |
+| slicer trim code | 16 | 26 | 23 | 9 | 29 | 27 | 16 | 20 | 15 |
 | correct bits of 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
 
-The active power is 1.071 mW from the receiver on transistors (595 uA, the logic's output drivers included) and 0.276 mW from the logic, whose share is OpenSTA's report_power on the synthesised sky130_fd_sc_hd netlist with the switching activity of a 3 us gate-level run in Icarus. In power-down each block's supply runs through its own 1 Ohm sense resistor, and the logic is a copy as kit cells on the receiver's own input nodes.
+The active power is 1.170 mW from the receiver on transistors (650 uA, the logic's output drivers included) and 0.280 mW from the logic, whose share is OpenSTA's report_power on the synthesised sky130_fd_sc_hd netlist with the switching activity of a 2.6 us gate-level run in Icarus. In power-down each block's supply runs through its own 1 Ohm sense resistor, and the logic is a copy as kit cells on the receiver's own input nodes.
 
 | Block | Power-down current at tt and 70 C (uA) |
 |---|---|
-| sampling array, 20 units and 40 select drivers | 0.286 |
-| clock generator | 0.146 |
+| sampling array, 20 units and 40 select drivers, extracted | 0.306 |
+| clock generator | 0.144 |
 | logic output drivers, 14 | 0.030 |
-| slicer | 0.027 |
-| logic as kit cells | 0.025 |
+| logic as kit cells | 0.028 |
+| slicer | 0.025 |
 | sign comparator | 0.015 |
 | chopper | 0.010 |
 | test mux | 0.004 |
-| bias, preamp and integrator | under 0.0001 each |
-| total (pd_ua) | 0.543 |
+| bias, preamp and integrator | under 0.006 each |
+| total (pd_ua) | 0.555 |
+
+### The drawn array
+
+![sc_array layout](doc/sc_array_layout.png)
+
+The 40 sampling capacitors sit in two mirrored columns inside a ring of 48 dummies, whose plates are tied to vss. Each unit's p and n capacitors are point-symmetric about the array's centre, and the compare units 18 and 19 are nearest to it. Bus P runs on two central spines with the supplies outside them, and the preamp lines each run between two supply tracks. The array measures 94,097 um2 and carries 9,292 fF of wiring capacitance. `signoff run signoff/sc_array.toml` ends SIGNOFF PASS with the planted layout fault caught. Its own bench, `sc_array_pair`, writes a pair of DC samples through a few kOhm into a keep and a compare unit and shares them.
+
+| Figure of the extracted array | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bus P capacitance, worse side, every unit open, sign comparator sampling (fF) | at most 60 | 55.2 | 56.9 | 53.7 |
+| shared pair against -(x2 - x1)/2 2Cs/(2Cs + Cp) (%) | within 5 | 1.05 | 0.51 | 1.67 |
+| Cs of one unit, and Cp of bus P with the sharing units' plate B (fF) | | 53.0, 87.4 | 61.4, 89.0 | 45.5, 85.6 |
+
+The preamp lines carry 202 and 206 fF of drawn wiring against the 30 fF that the schematic estimated, so the preamp's load capacitor was reduced to keep its gain at 20 MHz above 12 dB, and the carrier phases were fitted again.
 
 The block benches print their own figures, judged by rows of the project's own in the same run.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| comparator decision from the strobe at +1 mV (ns) | at most 3 | 1.10 | 1.29 | 1.28 |
-| slicer flip point against the threshold taps after auto-zero (mV) | within 2 | 0.33 | -7.98, pending | 1.61 |
-| array residue of equal samples on bus P (mV) | at most 3 | 0.13 | 2.02 | 0.03 |
-| array error of unequal pairs against the ideal share (%) | at most 5 | 2.75 | 7.50, pending | 3.05 |
-| array, strobe to the end of ph2 (ns) | | 19.8 | 17.1 | 21.4 |
-| array, share left on bus P at the end of ph2 (%) | | 0.29 | 0.67 | 0.25 |
-| bus P capacitance a side, every unit open (fF) | at most 60 | 53.7 | 55.8 | 51.7 |
-| preamp gain at 20 MHz (dB) | at least 12 | 12.75 | 12.80 | 12.33 |
-| preamp phase at 20 MHz, and across a writing unit's capacitors (degrees) | | -13.0, -17.8 | -20.4, -30.9 | -4.3, -7.1 |
-| preamp high-pass corner (MHz) and rejection at 1 MHz (dB) | | 4.41, 13.6 | 3.62, 11.6 | 5.50, 15.7 |
-| OTA input offset with mismatch, ten samples (mV) | within 3 | -3.95 to 0.64, pending | | |
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| comparator decision from the strobe at +1 mV (ns) | at most 3 | 1.10 | 1.29 | 1.28 | schematic |
+| slicer flip point against the threshold taps after auto-zero (mV) | within 2 | 0.11 | 0.83 | 1.55 | schematic |
+| slicer, wrong decisions 20 mV from the threshold after a full-scale 1 and 0 | at most 0 | 0 | 0 | 0 | schematic |
+| slicer, top-plate residue where the next track is released (mV) | within 2 | -0.08 | -0.03 | -0.07 | schematic |
+| array residue of equal samples on bus P (mV) | at most 3 | 2.84 | 5.06, pending | 1.60 | extracted array |
+| array error of unequal pairs against the ideal share (%) | at most 5 | 37.5, pending | 37.5, pending | 15.3, pending | extracted array |
+| array, plate B swing while clamped (mV) | | 5.2 | 62.3 | 1.3 | extracted array |
+| array, strobe to the end of ph2 (ns) | | 18.1 | 15.0 | 20.0 | extracted array |
+| array, share left on bus P at the end of ph2 (%) | | 0.23 | 2.00 | 0.22 | extracted array |
+| bus P capacitance a side, both sides driven together, with the chopper (fF) | at most 60 | 53.7 | 55.8 | 51.7 | extracted array |
+| preamp gain at 20 MHz (dB) | at least 12 | 12.49 | 12.51 | 12.11 | extracted array load |
+| preamp phase at 20 MHz, and across a writing unit's capacitors (degrees) | | -14.9, -23.0 | -21.4, -37.5 | -6.7, -11.9 | extracted array load |
+| preamp high-pass corner (MHz) and rejection at 1 MHz (dB) | | 4.30, 13.4 | 3.54, 11.4 | 5.34, 15.5 | extracted array load |
+| OTA input offset with mismatch, ten samples (mV) | within 3 | -3.95 to 0.64, pending | | | schematic |
 
-The receiver rig's carrier phase is -34, -17 and -45 degrees at tt, ss and ff, each fitted from the zero and peak samples on bus P in 2.1 us receiver runs on the schematic (DR11). On a 1 ms supply ramp with pd low, ready rises at 1.27, 1.32 and 1.21 V (`bias_start` case D), so the slicer's first auto-zero runs there. The logic then checks the trim once a symbol, but the trim walks one code every two symbols and reaches the full-supply code only about 40 us after ready at ss (`slicer_ramp`, run with `signoff sim`), which stays listed.
+The array bench reads each pair's ideal from plate A at the fall of ph1e. On the extracted array the pairs near carrier zero crossings read 14 to 23 mV more than that, about 0.4 ns of carrier slope, while the peak pairs stay within 5%, so the drawn array samples later than the ph1e fall and that row stays pending with its cause. At ss plate B moves 62 mV from vcm while clamped, which is taken to be why equal pairs leave 5.1 mV there. Neither is traced yet, and both stand in `signoff/pending`.
+
+The receiver rig's carrier phase is -128, -112 and -138 degrees at tt, ss and ff. The clock starts 12.5 ns after enable, a quarter of a carrier period, so that ready rises 12 ns or more from a logic clock edge at every corner. Each phase was fitted on the schematic from the zero and peak samples on bus P (DR11) and moved by 3.8, 4.7 and 2.8 degrees for the extracted array (runs `out_fit`). On a 1 ms supply ramp with pd low, ready rises at 1.27, 1.32 and 1.21 V (`bias_start` case D), so the slicer's first auto-zero runs there. The logic then checks the trim once a symbol, but the trim walks one code every two symbols and reaches the full-supply code only about 40 us after ready at ss (`slicer_ramp`, run with `signoff sim`), which stays listed.
 
 The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
 
 ## Running it
 
-You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA as `sta`, make, g++, python3), the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic, the pin-order test library and the logic's sky130_fd_sc_hd netlist (Verilog for power, kit-cell SPICE for the power-down bench) with
+You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA as `sta`, make, g++, python3), a Python with the klayout module as `$PYTHON_EXE`, the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic, the pin-order test library, the logic's sky130_fd_sc_hd netlist (Verilog for power, kit-cell SPICE for the power-down bench), the array's layout and its extracted netlist with
 
     make all
 
@@ -97,36 +126,39 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
     make check
 
-`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make search` runs the logic's edge search on a sampled-signal channel in Icarus from all 16 edge positions with alternating, PRBS7 and 0011 data, and writes `build/search/summary.txt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`.
+`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search` runs the logic's edge search on a sampled-signal channel in Icarus from all 16 edge positions with alternating, PRBS7 and 0011 data, and writes `build/search/summary.txt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
 
-The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, and check the power script's readers and the kit-cell netlist writer against known inputs and garbled ones. The sign-off run also plants a fault, `tests/faults/cascode_width.patch`, in a copy of the project: the integrator's PMOS cascodes typed as w=400 for w=40. The row ota_phase_margin must then fail at every corner, and in a run on this machine the phase margin fell from 64.4 to 42.0 degrees at tt.
+The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the kit-cell netlist writer and the coupling lumping against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Two of its twelve cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, are listed misses, because tracking does not follow them. The sign-off runs also plant two faults in copies of the project. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch.
 
 ## Benches and CPU time
 
-CPU times are user time of one ngspice thread a run on this project's 8-core machine, from `signoff sim signoff/batrel.toml BENCH --corner C` unless a row says otherwise.
+The times are the wall time of each run in the whole sign-off run at commit 44630c4, one ngspice thread a run and at most eight runs at once on this project's 8-core machine. The runs' CPU (user) time added up to 12% less than these. The whole CI took 22.3 minutes of wall time and 146.6 CPU minutes (user time) with the sign-off of `signoff/batrel.toml`, before the sign-off of `signoff/sc_array.toml`, which took 2.9 CPU minutes in its own run.
 
-| Bench | What it runs | Corners | CPU time |
+| Bench | What it runs | Corners | Time a run |
 |---|---|---|---|
-| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early | tt ss ff | about 27 min a corner with Gear's method, estimated from a whole run that was stopped at 23 CPU minutes |
-| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds | tt ss ff | 14 min a seed with Gear's method at ff (runs `mmgear_ff`, two at once) |
-| power | whole receiver from enable, 3 us, then the logic's gate-level activity run and OpenSTA | tt | not timed alone since Gear's method (2.7 min with the trapezoidal rule) |
-| powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 500 ns | tt at 70 C | 9.9 min (before the clock generator change) |
-| array | bias, clock generator, preamp, array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 5.5 to 8 min |
-| bus_cap | bus P and one sampling capacitor by AC at 1 MHz | tt ss ff | 2 s |
-| preamp_ac | preamp into the array in ph1 by AC (gain, phase and sampled phase at 20 MHz, high-pass corner, 1 MHz rejection), and the ph1e fall from a 40 ns transient | tt ss ff | 12 to 18 s |
-| ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 14 s |
-| cmfb | integrator alone from enable, 2 us, with its input offset read in reset, and ten mismatch samples | tt ss ff | 6 s, and 60 s for the samples |
-| bias_start | bias from pd release, a 1 us ramp, a forced zero-current state and a 1 ms ramp with pd low | tt ss ff | 4 s |
-| mux | test mux on-resistance sweep | ss | 2 s |
-| cmp_trim | comparator flip point at trim codes 0, 15, 16 and 31, decision time, current, at reltol=1e-4 | tt ss ff | 7 s |
-| slicer | slicer flip point against the threshold taps, before and after a trim search, at reltol=1e-4 | tt ss ff | 9 s |
-| slicer_ramp | bias, clock generator, slicer and co-simulated logic on a quasi-static 1 ms ramp with pd low, then after a pd release, 0.25 ns steps (run with `signoff sim`, not in the whole run) | tt ss ff | 7 to 9 min |
+| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early, extracted array | tt ss ff | 15.5 to 16.5 min |
+| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds, extracted array | tt ss ff | 9.0 to 10.4 min |
+| power | whole receiver from enable, 2.6 us, then the logic's gate-level activity run and OpenSTA | tt | 3.8 min |
+| powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 250 ns | tt at 70 C | 6.8 min |
+| array | bias, clock generator, preamp, extracted array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 3.9 to 4.1 min |
+| bus_cap | bus P of the extracted array and one sampling capacitor by AC at 1 MHz | tt ss ff | 3 s |
+| preamp_ac | preamp into the extracted array in ph1 by AC (gain, phase and sampled phase at 20 MHz, high-pass corner, 1 MHz rejection), and the ph1e fall from a 40 ns transient | tt ss ff | 14 to 17 s |
+| ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 2 to 5 s |
+| cmfb | integrator alone from enable, 2 us, with its input offset read in reset, and ten mismatch samples | tt ss ff | 6 to 7 s a run |
+| bias_start | bias from pd release, a 1 us ramp, a forced zero-current state and a 1 ms ramp with pd low | tt ss ff | 3 to 4 s |
+| mux | test mux on-resistance sweep | ss | under 1 s |
+| cmp_trim | comparator flip point at trim codes 0, 15, 16 and 31, decision time, current, at reltol=1e-4 | tt ss ff | 10 to 11 s |
+| slicer | slicer flip point against the threshold taps, before and after a trim search, at reltol=1e-4 | tt ss ff | 18 to 20 s |
+| slicer_memory | slicer deciding 20 mV from the threshold a window after a full-scale 1 and after a full-scale 0, with the top-plate residue | tt ss ff | 13 to 15 s |
+| sc_array_pair | extracted array alone: bus P by AC, one pair written and shared (`signoff/sc_array.toml`) | tt ss ff | about 52 CPU s |
+| slicer_ramp | bias, clock generator, slicer and co-simulated logic on a quasi-static 1 ms ramp with pd low, then after a pd release, 0.25 ns steps (run with `signoff sim`, not in the whole run) | tt ss ff | about 7.7 CPU min |
 
-The receiver decks run at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, and by Gear's method. With the trapezoidal rule at that tolerance, ngspice took 0.5 ns steps through a comparator's regeneration and flipped decided latches at ff, which read a 1 level 86 mV above the threshold as a 0. At ff with mismatch (seed 2), Gear's method at xtrtol=7 and the trapezoidal rule at the default tolerance agreed on every decision, on the trim codes within 2 and on the end-of-window levels within 7 mV of 186 mV, at 14 and 19 CPU minutes against 8.5 for the trapezoidal rule at xtrtol=7 (runs `mmgear_ff`, `mmtight_ff` and `mmdbg_ff4`). An earlier comparison at tt with the trapezoidal rule, against a run at `.tran 0.1n` with ngspice's defaults, read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low. Note that a comparison with the model within 10% must allow for such differences.
+The receiver decks solve by KLU (`.option klu`). Against ngspice's default Sparse 1.3 on the receiver deck at tt, ss and ff, KLU gave every decision the same and every end-of-window level within 3.7 mV in 0.7 of the time (runs `out_sparse` and `out_klu`, schematic). They run at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, and by Gear's method. With the trapezoidal rule at that tolerance, ngspice took 0.5 ns steps through a comparator's regeneration and flipped decided latches at ff. At ff with mismatch (seed 2), Gear's method at xtrtol=7 and the trapezoidal rule at the default tolerance agreed on every decision, on the trim codes within 2 and on the end-of-window levels within 7 mV of 186 mV (runs `mmgear_ff` and `mmtight_ff`). An earlier comparison at tt with the trapezoidal rule, against a run at `.tran 0.1n` with ngspice's defaults, read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low. Note that a comparison with the model within 10% must allow for such differences.
 
-Gear's method costs about 1.6 times the CPU time. CI, from a fresh clone with an empty HOME, took 27.4 minutes of wall time and 205 CPU minutes (user time) on 8 cores, so it is over the 150 CPU minutes that CI aims at, and a 2-core machine needs about 105 minutes of the 120 that CI has. The receiver and mismatch runs are most of it.
+The receiver configuration moves the extracted array's couplings under 0.1 fF to ground, except those of bus P, which cut a 2 us receiver slice at tt from 222 to 168 CPU s. At tt the receiver deck on the full extraction gave the same decisions and end-of-window levels within 8.5 mV of the lumped one (run `out_nolump2`, 19.9 CPU minutes). A 2-core machine needs about 75 minutes of CI's 120 for this CPU time.
 
 ## Documents
 
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
+- `doc/sc_array_layout.png`: the drawn array, made by `make layout-png`.
 - `doc/design_review.rst`: the findings of the design reviews, with their status and the test that covers each.
