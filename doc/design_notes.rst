@@ -87,6 +87,9 @@ Preamp gain with the drawn wiring
 Receiver CPU time on the extracted array
    The extracted array has 8,087 capacitors, and a 2 us slice of the receiver at tt took 222 CPU s on it against about 134 s on the schematic. Couplings under 0.1 fF that do not touch bus P make up 4,862 of them and 1.9% of the capacitance. The receiver configuration moves them to ground on both nets (``make extract``, ``scripts/lump_couplings.py``), which keeps every net's total capacitance and took the slice to 168 CPU s. The array's own configuration simulates Magic's full extraction.
 
+Receiver figures on the extracted array
+   With the extracted array, the slicer's memory fix, the preamp's smaller load capacitor and the refitted carrier phases, the receiver's lowest 1 level moved from 737.5, 724.6 and 703.5 mV to 723.4, 677.1 and 701.8 mV at tt, ss and ff, and its highest 0 level from 5.3, 16.5 and 3.2 mV to 14.2, 30.2 and 11.8 mV (run ``out_r13b`` on the schematic against the whole sign-off run at commit 44630c4). The refit puts the samples back on the zero crossings, which the drawn array had moved them off by 3 to 5 degrees, so it takes back the extra signal that the off-crossing samples gave. At ss the array bench's plate B swing read 62 mV against 5 mV at tt, but that window starts 5 ns after ph1e rises, and the extracted array's sampling switches turn on 4.4 ns after ph1e at ss, so it caught their kick. From 3 ns after they are on, the clamp holds plate B within 9.3 mV of vcm (run ``out_clamp``). The larger drop at ss is not traced yet. The mismatch bench's 1 levels moved by -9 to +17% over the same change. At tt and ff the move came with the symbol edges that each corner now takes from its first window, already on the schematic (runs ``out_mm9``), and at ss the extracted array took about 9% off them. The active power rose from 1.349 to 1.450 mW, because the drawn wiring of the phases (about 400 fF each on ph1, ph1e and ph2) and of the selects is switched every period.
+
 Receiver
 --------
 

@@ -101,7 +101,7 @@ The block benches print their own figures, judged by rows of the project's own i
 | slicer, top-plate residue where the next track is released (mV) | within 2 | -0.08 | -0.03 | -0.07 | schematic |
 | array residue of equal samples on bus P (mV) | at most 3 | 2.84 | 5.06, pending | 1.60 | extracted array |
 | array error of unequal pairs against the ideal share (%) | at most 5 | 37.5, pending | 37.5, pending | 15.3, pending | extracted array |
-| array, plate B swing while clamped (mV) | | 5.2 | 62.3 | 1.3 | extracted array |
+| array, plate B swing from 5 ns after ph1e rises (mV) | | 5.2 | 62.3 | 1.3 | extracted array |
 | array, strobe to the end of ph2 (ns) | | 18.1 | 15.0 | 20.0 | extracted array |
 | array, share left on bus P at the end of ph2 (%) | | 0.23 | 2.00 | 0.22 | extracted array |
 | bus P capacitance a side, both sides driven together, with the chopper (fF) | at most 60 | 53.7 | 55.8 | 51.7 | extracted array |
@@ -110,7 +110,7 @@ The block benches print their own figures, judged by rows of the project's own i
 | preamp high-pass corner (MHz) and rejection at 1 MHz (dB) | | 4.30, 13.4 | 3.54, 11.4 | 5.34, 15.5 | extracted array load |
 | OTA input offset with mismatch, ten samples (mV) | within 3 | -3.95 to 0.64, pending | | | schematic |
 
-The array bench reads each pair's ideal from plate A at the fall of ph1e. On the extracted array the pairs near carrier zero crossings read 14 to 23 mV more than that, about 0.4 ns of carrier slope, while the peak pairs stay within 5%, so the drawn array samples later than the ph1e fall and that row stays pending with its cause. At ss plate B moves 62 mV from vcm while clamped, which is taken to be why equal pairs leave 5.1 mV there. Neither is traced yet, and both stand in `signoff/pending`.
+The array bench reads each pair's ideal from plate A at the fall of ph1e. On the extracted array the pairs near carrier zero crossings read 14 to 23 mV more than that, about 0.4 ns of carrier slope, while the peak pairs stay within 5%, so the drawn array samples later than the ph1e fall and that row stays pending with its cause. At ss the bench's plate B swing, read from 5 ns after ph1e rises, catches the kick of the sampling switches, which on the extracted array turn on 4.4 ns after ph1e at ss. From 3 ns after they are on, the clamp holds plate B within 9.3 mV of vcm at ss and 3.0 mV at tt (run `out_clamp`). Why equal pairs leave 5.1 mV at ss is not traced yet. Both rows stand in `signoff/pending`.
 
 The receiver rig's carrier phase is -128, -112 and -138 degrees at tt, ss and ff. The clock starts 12.5 ns after enable, a quarter of a carrier period, so that ready rises 12 ns or more from a logic clock edge at every corner. Each phase was fitted on the schematic from the zero and peak samples on bus P (DR11) and moved by 3.8, 4.7 and 2.8 degrees for the extracted array (runs `out_fit`). On a 1 ms supply ramp with pd low, ready rises at 1.27, 1.32 and 1.21 V (`bias_start` case D), so the slicer's first auto-zero runs there. The logic then checks the trim once a symbol, but the trim walks one code every two symbols and reaches the full-supply code only about 40 us after ready at ss (`slicer_ramp`, run with `signoff sim`), which stays listed.
 
