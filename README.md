@@ -52,6 +52,8 @@ The same deck was run once at 300 mV of data with `signoff sim ... --at data_mv=
 | first_window_offset | -1 | -1 | -1 |
 | correct bits with the slicer before its memory fix | | 6 | |
 
+On the extracted array the same 300 mV deck read 8 of 8 at tt, ss and ff (run `out_x300`, at commit 6161060).
+
 The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV, so the four bits hold every transition.
 
 | Mismatch run | tt 1 | tt 2 | tt 3 | ss 1 | ss 2 | ss 3 | ff 1 | ff 2 | ff 3 |
@@ -132,7 +134,7 @@ The project's own tests (`make test`) check every logic pin through d_cosim with
 
 ## Benches and CPU time
 
-The times are the wall time of each run in the whole sign-off run at commit 44630c4, one ngspice thread a run and at most eight runs at once on this project's 8-core machine. The runs' CPU (user) time added up to 12% less than these. The whole CI took 22.3 minutes of wall time and 146.6 CPU minutes (user time) with the sign-off of `signoff/batrel.toml`, before the sign-off of `signoff/sc_array.toml`, which took 2.9 CPU minutes in its own run.
+The times are the wall time of each run in the whole sign-off run at commit 44630c4, one ngspice thread a run and at most eight runs at once on this project's 8-core machine. The runs' CPU (user) time added up to 12% less than these. The whole CI took 22.3 minutes of wall time and 146.6 CPU minutes (user time) with the sign-off of `signoff/batrel.toml`, before the sign-off of `signoff/sc_array.toml`, which took 2.9 CPU minutes in its own run. A second fresh-clone CI at commit 23bc7fb, with both configurations, ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 5 passed, 0 failed) in 28.1 minutes and 195.9 CPU minutes, every run about 30% slower on the same machine, so the 160 CPU minutes that CI aims at is not held in every run and stays listed.
 
 | Bench | What it runs | Corners | Time a run |
 |---|---|---|---|
