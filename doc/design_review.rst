@@ -154,7 +154,7 @@ Review of the corner work
    * - R12
      - high
      - CI took 222 CPU minutes on 8 cores, over 110 of the 120 minutes that a 2-core machine has. The receiver decks solve by KLU, and the benches are cut by measurement.
-     - Met. KLU gave every decision of Sparse 1.3 and every level within 3.7 mV in 0.7 of the time at tt, ss and ff (runs ``out_sparse`` and ``out_klu``). The power bench runs 2.6 us and the power-down bench 250 ns. With the extracted array, whose couplings under 0.1 fF the receiver configuration moves to ground, the whole CI took 22.3 minutes and 146.6 CPU minutes on 8 cores, and the array's own sign-off 2.9 CPU minutes more, against 160.
+     - Partly met. KLU gave every decision of Sparse 1.3 and every level within 3.7 mV in 0.7 of the time at tt, ss and ff (runs ``out_sparse`` and ``out_klu``). The power bench runs 2.6 us and the power-down bench 250 ns. With the extracted array, whose couplings under 0.1 fF the receiver configuration moves to ground, the whole CI took 22.3 minutes and 146.6 CPU minutes on 8 cores, and the array's own sign-off 2.9 CPU minutes more, against 160. A second fresh-clone CI at commit 23bc7fb took 195.9 CPU minutes, every run about 30% slower on the same machine, so the budget stays listed as ci_cpu_budget.
      - README, table of bench CPU times and the CI run's wall and CPU time.
    * - R13
      - high

@@ -157,7 +157,7 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 
 The receiver decks solve by KLU (`.option klu`). Against ngspice's default Sparse 1.3 on the receiver deck at tt, ss and ff, KLU gave every decision the same and every end-of-window level within 3.7 mV in 0.7 of the time (runs `out_sparse` and `out_klu`, schematic). They run at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, and by Gear's method. With the trapezoidal rule at that tolerance, ngspice took 0.5 ns steps through a comparator's regeneration and flipped decided latches at ff. At ff with mismatch (seed 2), Gear's method at xtrtol=7 and the trapezoidal rule at the default tolerance agreed on every decision, on the trim codes within 2 and on the end-of-window levels within 7 mV of 186 mV (runs `mmgear_ff` and `mmtight_ff`). An earlier comparison at tt with the trapezoidal rule, against a run at `.tran 0.1n` with ngspice's defaults, read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low. Note that a comparison with the model within 10% must allow for such differences.
 
-The receiver configuration moves the extracted array's couplings under 0.1 fF to ground, except those of bus P, which cut a 2 us receiver slice at tt from 222 to 168 CPU s. At tt the receiver deck on the full extraction gave the same decisions and end-of-window levels within 8.5 mV of the lumped one (run `out_nolump2`, 19.9 CPU minutes). A 2-core machine needs about 75 minutes of CI's 120 for this CPU time.
+The receiver configuration moves the extracted array's couplings under 0.1 fF to ground, except those of bus P, which cut a 2 us receiver slice at tt from 222 to 168 CPU s. At tt the receiver deck on the full extraction gave the same decisions and end-of-window levels within 8.5 mV of the lumped one (run `out_nolump2`, 19.9 CPU minutes). A 2-core machine needs about 75 minutes of CI's 120 at 150 CPU minutes, and about 100 at the second run's 196.
 
 ## Documents
 
