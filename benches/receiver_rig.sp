@@ -13,6 +13,7 @@
 * peaks of 193 to 216 mV before the move). The clock starts 12.5 ns after enable, a quarter of a
 * carrier period, which is in these values.
 .param carrier_deg = {vdd < 1.75 ? -112 : (vdd > 1.85 ? -138 : -128)}
+vphase phase_level 0 {carrier_deg}
 .param interferer_gain = 3.98
 
 * integrate by Gear's method

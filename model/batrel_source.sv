@@ -3,7 +3,8 @@
 `timescale 1ns/1ps
 
 // DPSK data on the carrier and the power-link interferer, differential at rf_p - rf_n, with
-// seeded white noise. Symbol 0 is the phase reference, and symbol k >= 1 starts at
+// seeded white noise. Data is a pattern or the bits given in +sent, one character a symbol.
+// Symbol 0 is the phase reference, and symbol k >= 1 starts at
 // edge_ns + k * symbol period. The transmitter runs ppm fast against clk16, carrier,
 // interferer and symbols alike.
 module batrel_source;
@@ -13,7 +14,7 @@ module batrel_source;
     real data_v, interferer_v, interferer_rad, carrier_rad, edge_ns, ppm;
     real symbol_ns, carrier_w, interferer_w, noise_density;
     int  symbols, preamble, idle, single_at;
-    string data;
+    string data, sent_bits;
     bit  bits [];
     bit  state [];
     bit  carrier_from_crossing;
@@ -62,6 +63,7 @@ module batrel_source;
         idle = whole("idle", 0);
         single_at = whole("single_at", -1);
         if (!$value$plusargs("data=%s", data)) data = "prbs";
+        if (!$value$plusargs("sent=%s", sent_bits)) sent_bits = "";
         seed = whole("seed", 1);
         prbs = 15'(seed) | 15'd1;
         bits = new[symbols + 1];
@@ -79,6 +81,7 @@ module batrel_source;
             else if (data == "zeros") bits[k] = 1'b0;
             else if (data == "ones") bits[k] = 1'b1;
             else if (data == "single") bits[k] = (k == single_at);
+            else if (data == "given") bits[k] = (k < sent_bits.len()) && (sent_bits[k] == "1");
             else begin
                 $display("source: unknown data pattern %s", data);
                 $fatal(1);

@@ -13,7 +13,7 @@ SOURCES = ["logic/batrel_logic.sv", "model/batrel_source.sv", "model/batrel_mode
 EDGES = 16
 PERIOD_NS = 62.5
 OFFSETS_DEG = (0.0, 22.5, 45.0)
-CLOCK_START_NS = 12.5
+CLOCK_START_NS = 13.0  # 50% point of the first clk16 edge, which starts at 12.5 ns with a 1 ns rise
 
 
 class ModelError(Exception):

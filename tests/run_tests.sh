@@ -51,5 +51,8 @@ python3 -m unittest tests/netlist/test_cells_spice.py; record cells_spice $?
 echo "running the coupling lumping's tests"
 python3 -m unittest tests/extract/test_lump_couplings.py; record lump_couplings $?
 
+echo "running the model runner's and the agreement's tests"
+python3 -m unittest tests/model/test_run_model.py; record model_readers $?
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
