@@ -16,7 +16,7 @@ cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pi
 test -s $@
 endef
 
-.PHONY: all logic walk synth layout layout-png extract test signoff check search crossings clean
+.PHONY: all logic walk synth layout layout-png extract test signoff check search crossings ber clean
 
 all: logic walk synth layout extract
 
@@ -108,6 +108,25 @@ crossings:
 	      grep -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$' $$out/runs/spec/$$bench/$$run/run.log || echo "(none)"; \
 	  done; done; } > crossings/results.txt; \
 	echo "crossings: signoff exit $$status, figures and rows written to crossings/results.txt"
+
+# plotting, with matplotlib from the package registry in an environment of its own
+PLOT_PYTHON := $(BUILD)/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install --quiet matplotlib
+
+# bit error rate of the model against Eb/N0 at ss, about 25 CPU minutes outside CI, table and plot committed
+ber: extract $(PLOT_PYTHON)
+	@mkdir -p $(BUILD)/ber
+	@source="model at commit $$(git rev-parse --short HEAD)"; \
+	git diff --quiet HEAD -- model logic benches/model circuits || source="$$source with local changes"; \
+	echo "ber: running signoff sim of model_sweep at ss, log in $(BUILD)/ber/sim.log"; \
+	signoff sim signoff/batrel.toml model_sweep --corner ss --out $(BUILD)/ber/runs > $(BUILD)/ber/sim.log 2>&1; \
+	status=$$?; \
+	if [ "$$status" -gt 1 ]; then tail -20 $(BUILD)/ber/sim.log; echo "ber: signoff could not run (exit $$status)"; exit 1; fi; \
+	$(PLOT_PYTHON) scripts/ber_table.py $(BUILD)/ber/runs/spec/model_sweep/ss/command.log doc/ber.txt \
+	    --png doc/ber.png --source "bench model_sweep at ss, $$source"
 
 clean:
 	rm -rf $(BUILD)

@@ -13,6 +13,7 @@ SOURCES = ["logic/batrel_logic.sv", "model/batrel_source.sv", "model/batrel_mode
 EDGES = 16
 PERIOD_NS = 62.5
 OFFSETS_DEG = (0.0, 22.5, 45.0)
+SWEEP_DB = (16, 18, 20, 22, 24, 26, 28, 30)
 CLOCK_START_NS = 13.0  # 50% point of the first clk16 edge, which starts at 12.5 ns with a 1 ns rise
 
 
@@ -128,7 +129,7 @@ def report_cases(results, label):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["lock", "noise", "interferer"])
+    parser.add_argument("mode", choices=["lock", "noise", "interferer", "sweep"])
     parser.add_argument("parameters")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/model"))
     parser.add_argument("--data-mv", type=float, default=30.0)
@@ -151,6 +152,14 @@ def main():
         lock, correct = report_cases(results, "interferer")
         print(f"lock_symbols = {lock:.3f}")
         print(f"correct_bits = {correct:.0f}")
+    elif arguments.mode == "sweep":
+        print("model: bit error rate against Eb/N0 at the pins, 100,000 bits a point, interferer at +12 dB", flush=True)
+        for ebn0 in SWEEP_DB:
+            settings = dict(base, bits=100000, symbols=100060, ebn0_db=ebn0, interferer_db=12,
+                            edge_ns=0.0, carrier_offset_deg=0.0, seed=1)
+            result = run_cases(binary, parameters, [settings], folder, f"sweep{ebn0}")[0]
+            print(f"sweep: ebn0_db {ebn0} bits {result['counted']:.0f} errors {result['errors']:.0f} "
+                  f"lock_symbols {result['lock_symbols']:.3f}", flush=True)
     else:
         print("model: 100,000 bits at 16 dB Eb/N0 at the pins, interferer at +12 dB", flush=True)
         settings = dict(base, bits=100000, symbols=100060, ebn0_db=16, interferer_db=12,

@@ -54,5 +54,8 @@ python3 -m unittest tests/extract/test_lump_couplings.py; record lump_couplings 
 echo "running the model runner's and the agreement's tests"
 python3 -m unittest tests/model/test_run_model.py; record model_readers $?
 
+echo "running the bit error table's tests"
+python3 -m unittest tests/model/test_ber_table.py; record ber_table $?
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
