@@ -51,5 +51,8 @@ python3 -m unittest tests/netlist/test_cells_spice.py; record cells_spice $?
 echo "running the coupling lumping's tests"
 python3 -m unittest tests/extract/test_lump_couplings.py; record lump_couplings $?
 
+echo "running the model parameter script's tests"
+python3 -m unittest tests/model/test_parameters.py; record model_parameters $?
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
