@@ -57,5 +57,8 @@ python3 -m unittest tests/model/test_run_model.py; record model_readers $?
 echo "running the bit error table's tests"
 python3 -m unittest tests/model/test_ber_table.py; record ber_table $?
 
+echo "running the model parameter script's tests"
+python3 -m unittest tests/model/test_parameters.py; record model_parameters $?
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
