@@ -144,6 +144,7 @@ module batrel_logic #(
     logic       window_start, lock_now, track_now, later, earlier;
     logic       waiting, waiting_coming, cut;
     logic       irst_hold, window_full, bit_ready;
+    logic       locked, window_locked, bit_locked;
 
     assign window_start = (slot_next == 4'd0);
 
@@ -152,7 +153,7 @@ module batrel_logic #(
         lock_now = 1'b0;
         track_now = 1'b0;
         if (window_start && scoring) begin
-            if (!lock) begin
+            if (!locked) begin
                 if (best_score >= 10'(LOCK_SCORE) && lock_changes >= 4'(LOCK_CHANGES) && far_ok) begin
                     lock_now = 1'b1;
                     goal = best_phase;
@@ -204,7 +205,10 @@ module batrel_logic #(
             count_new <= '0;
             count_old <= '0;
             for (int p = 0; p < 16; p++) score[p] <= '0;
+            locked <= 1'b0;
             lock <= 1'b0;
+            window_locked <= 1'b0;
+            bit_locked <= 1'b0;
             lock_changes <= '0;
             step_changes <= '0;
             dout <= 1'b0;
@@ -249,7 +253,10 @@ module batrel_logic #(
                              && !waiting_coming;
 
                     // slice only a window that integrated from its slot 1
-                    if (slot_coming == 4'd1) window_full <= (valid_count >= 6'd16) && !waiting_coming;
+                    if (slot_coming == 4'd1) begin
+                        window_full <= (valid_count >= 6'd16) && !waiting_coming;
+                        window_locked <= locked;
+                    end
                     slc <= (slot_coming == 4'd15) && trk && window_full && !waiting_coming;
 
                     // check the slicer trim once a symbol, in a ph2 that neither tracks nor slices
@@ -280,7 +287,7 @@ module batrel_logic #(
 
                     // score the window that ended two samples ago, which started at this sample count
                     if (scoring) begin
-                        score[sample] <= scored_value(score[sample], lock);
+                        score[sample] <= scored_value(score[sample], locked);
                         if (sample == phase && count_step * count_step >= 16) begin
                             if (lock_changes != 4'hf) lock_changes <= lock_changes + 4'd1;
                             if (step_changes != 4'hf) step_changes <= step_changes + 4'd1;
@@ -288,7 +295,7 @@ module batrel_logic #(
                     end
 
                     // move the window
-                    if (lock_now) lock <= 1'b1;
+                    if (lock_now) locked <= 1'b1;
                     if (lock_now || track_now) target <= goal;
                     if (lock_now || later || earlier) step_changes <= '0;
                     phase <= phase_coming;
@@ -296,13 +303,18 @@ module batrel_logic #(
                     cut <= earlier;
 
                     // bit out, bit clock once for each bit in the middle of the next window
+                    // The lock pin rises with the bit of the first window that began integrating
+                    // after the lock decision, so that no bit read with lock high comes from a
+                    // window placed before it.
                     if (slc) begin
                         dout <= slice_in;
                         dclk <= 1'b0;
                         bit_ready <= 1'b1;
+                        bit_locked <= window_locked;
                     end else if (slot_coming == 4'd8 && !waiting_coming && bit_ready) begin
                         dclk <= 1'b1;
                         bit_ready <= 1'b0;
+                        if (bit_locked) lock <= 1'b1;
                     end
                 end
 

@@ -260,9 +260,11 @@ def fit_share(differences, buses):
     return gain, residue
 
 
-def fit_integrator(differences, steps, signs):
-    """g, r and o of step = g (|d| + r s) + o, with s the chopper polarity."""
-    gain, following, offset = least_squares([[abs(d), s, 1.0] for d, s in zip(differences, signs)], steps)
+def fit_integrator(differences, steps, signs, weights=None):
+    """g, r and o of step = g (|d| + r s) + o, with s the chopper polarity, each pair weighted."""
+    weights = weights or [1.0] * len(steps)
+    gain, following, offset = least_squares([[w * abs(d), w * s, w] for d, s, w in zip(differences, signs, weights)],
+                                            [w * step for step, w in zip(steps, weights)])
     if gain == 0:
         raise FitError("the integrator fit has no gain")
     return gain, following / gain, offset
@@ -342,12 +344,15 @@ def array_parameters(values):
     straight, signs = polarities(differences[:4], bits[:4])
     print(f"array: bus P reads {bus_residue:+.3f} mV at no difference")
 
-    # integrator steps of the unequal pairs
-    gain, residue, offset = fit_integrator(differences[:4], steps[:4], signs)
+    # integrator steps, the equal pair weighted ten times
+    # A 0 integrates differences near zero, so the step there must be right. Fitted on the unequal
+    # pairs alone, the intercept missed the equal pair's step by 3.7 mV at tt, which put the model's
+    # 0 level 42 mV below the transistors' in the agreement run.
+    equal_sign = 1 if bits[4] == straight else -1
+    gain, residue, offset = fit_integrator(differences, steps[:5], signs + [equal_sign], [1.0] * 4 + [10.0])
     misfit = worst([gain * (abs(d) + residue * s) + offset - step
                     for d, s, step in zip(differences[:4], signs, steps[:4])])
     print(f"integrator: the fit leaves {misfit:+.3f} mV at worst on the unequal pairs")
-    equal_sign = 1 if bits[4] == straight else -1
     predicted = gain * residue * equal_sign + offset
     print(f"integrator: the equal pair stepped {steps[4]:+.3f} mV, the fit gives {predicted:+.3f} mV")
     return {

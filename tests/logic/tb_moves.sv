@@ -56,10 +56,10 @@ module move_case #(
         int symbol, distance;
         phase_before = dut.phase;
         best_before = dut.best_phase;
-        lock_before = dut.lock;
+        lock_before = dut.locked;
         #1;
         symbol = channel.symbol_at($realtime);
-        if (dut.lock && !lock_before) begin
+        if (dut.locked && !lock_before) begin
             lock_symbol = symbol;
             lock_distance = signed_distance(phase_before, best_before);
             chosen_phase = best_before;
