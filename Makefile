@@ -74,15 +74,16 @@ signoff: all
 # the README's test command
 check: test signoff
 
-# edge search on the sampled-signal channel, in Icarus, from every edge position
-# for alternating, PRBS7 and 0011 data
+# edge search cases on the real-number model, from every edge position and carrier offset, outside CI
+# SEARCH_ARGS names the parameter file that the model bench writes for one corner.
 search:
+	@test -n "$(SEARCH_ARGS)" || { echo "search: set SEARCH_ARGS to the model's parameter file"; exit 1; }
+	@command -v /usr/bin/time > /dev/null || { echo "search: /usr/bin/time is needed for the CPU time"; exit 1; }
 	mkdir -p $(BUILD)/search
-	@set -e; for pattern in 0 1 2; do for edge in 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15; do \
-	    iverilog -g2012 -P tb_search.PATTERN=$$pattern -P tb_search.EDGE_NS=$$((edge * 625 / 10)).$$((edge * 625 % 10)) \
-	        -o $(BUILD)/search/tb_search logic/batrel_logic.sv model/batrel_channel.sv tests/logic/tb_search.sv; \
-	    printf 'pattern %s edge %s: ' $$pattern $$edge; vvp -n $(BUILD)/search/tb_search | grep '^summary'; \
-	done; done | tee $(BUILD)/search/summary.txt
+	/usr/bin/time -o $(BUILD)/search/time.txt -f 'CPU time of the run: %U s user, %S s system, %e s wall' \
+	    python3 model/search_cases.py $(SEARCH_ARGS) model/search_results.txt --out $(BUILD)/search
+	@{ echo; cat $(BUILD)/search/time.txt; } >> model/search_results.txt
+	@cat $(BUILD)/search/time.txt
 
 # the block benches once at the crossings of the supply, temperature and passive ranges, outside CI
 crossings:

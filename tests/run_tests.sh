@@ -42,6 +42,9 @@ window_moves() {
 echo "running the window-move bench in Icarus"
 window_moves; record window_moves $?
 
+echo "running the edge search cases' tests"
+python3 -m unittest tests/model/test_search_cases.py; record search_cases $?
+
 echo "running the power script's tests"
 python3 -m unittest tests/power/test_logic_power.py; record power_script $?
 
