@@ -75,13 +75,14 @@ signoff: all
 check: test signoff
 
 # edge search cases on the real-number model, from every edge position and carrier offset, outside CI
-# SEARCH_ARGS names the parameter file that the model bench writes for one corner.
+# SEARCH_ARGS names the parameter file that the model bench writes for one corner, and SEARCH_NOTE,
+# a sentence for the results file, says where it came from.
 search:
 	@test -n "$(SEARCH_ARGS)" || { echo "search: set SEARCH_ARGS to the model's parameter file"; exit 1; }
 	@command -v /usr/bin/time > /dev/null || { echo "search: /usr/bin/time is needed for the CPU time"; exit 1; }
 	mkdir -p $(BUILD)/search
 	/usr/bin/time -o $(BUILD)/search/time.txt -f 'CPU time of the run: %U s user, %S s system, %e s wall' \
-	    python3 model/search_cases.py $(SEARCH_ARGS) model/search_results.txt --out $(BUILD)/search
+	    python3 model/search_cases.py $(SEARCH_ARGS) model/search_results.txt --out $(BUILD)/search --note "$(SEARCH_NOTE)"
 	@{ echo; cat $(BUILD)/search/time.txt; } >> model/search_results.txt
 	@cat $(BUILD)/search/time.txt
 
