@@ -157,3 +157,18 @@ Open at the corners
 -------------------
 
 With these changes the mismatch bench reads 4 of 4 bits in every seed at ss and ff, with 1 levels 51 to 152 mV above the threshold and 0 levels 83 to 111 mV below it (runs ``mmf_ss`` and ``mmf_ff``). Still open are the OTA offset's tenth mismatch sample (-3.95 mV at tt against 3 mV), the first unequal pair after the integrator leaves reset in the array bench at ss (7.5% off), and the trim's slow walk after a slow supply ramp (about 40 us at ss). They stand in ``signoff/pending`` with their figures.
+
+Real-number model
+-----------------
+
+First bit after lock from the old window
+   On the model at ss with block-simulated parameters, 4 of 48 lock runs read 999 of 1,000 bits, and every error was the first bit read on dclk after lock rose. The lock decision moves the window at a window start, but the window just sliced had been placed before the move, and its bit came out with lock already high. The lock pin now rises with the bit of the first window that began integrating after the lock decision, and the search itself keeps its internal lock state as before. The same run then read 1,000 of 1,000 bits in every case with lock within 22.9 symbols (model runs ``lock_ss`` and ``lock_ss2``, parameters from the ``model_parameters`` run at ss).
+
+Integrator step fitted away from zero
+   The integrator's step was first fitted as g (|d| + r s) + o on pairs 20 and 100 mV apart. At tt the intercept came out at -3.5 mV a sample while the equal pair stepped -0.2 mV, so the model ended a 0 at -47 mV against -4.6 mV on transistors, although its 1 levels agreed within 6.4% (agreement run ``agree2``). A 0 integrates differences near zero, so the fit now weights the equal pair ten times.
+
+Signs of unflipped symbols at zero crossings
+   With the samples on the carrier's zero crossings and the sign comparator's offset below its noise, the signs of an unflipped symbol are random, so m[n] is 1 about four times in ten and a transition moves the window count by only about 5. A search tuned on placeholder parameters (summed scores over four phases, a relative margin, tracking from the same estimate) could not both lock within 24 symbols and stay unlocked on an idle carrier, and on the slow corner's block-simulated parameters it locked in 38 symbols against 21 for the landed search, so it was not taken. The idle-carrier case stays listed.
+
+Noise at 16 dB Eb/N0
+   At 16 dB Eb/N0 at the pins the sampled noise is about as large as the sampled data, and the integrator sums absolute differences, so a 0 collects as much as a 1 and passes the fixed threshold. On the model at ss nearly every 0 read as a 1 (54,076 of 100,000 bits correct). The front end's noise bandwidth of about 40 MHz would have to fall near 8 MHz for the stretch row, which a first-order high-pass and a load pole cannot give.

@@ -23,8 +23,8 @@ Review of the plan
    * - DR2
      - high
      - The first edge search tied over four phases and locked blind. Whole windows are scored, the plateau centre is taken less a correction, lock needs evidence and a margin, and a leak lets the window track after lock.
-     - Rules built in the logic. Not tuned: the model that would tune them is not built.
-     - Model lock and bit runs over every edge position and carrier phase: open.
+     - Rules built in the logic. On the model at ss with block-simulated parameters, the search locks from every edge position and carrier phase within 22.85 symbols and then reads 1,000 of 1,000 bits (bench ``model`` in the fresh-clone CI run at commit 33165a3; after lock the window sat within one sample of the edge in 34 of the 48 runs and up to 6 samples late in the others, so that part of the fix is still open). The lock pin now rises with the bit of the first window placed after the lock decision, because the first bit read after lock came from the window before the move. The correction and margins were not retuned. A retuned search tried on placeholder parameters locked later on the block-simulated ones and was not taken. An idle carrier and 0011 data are not yet run with block-simulated parameters.
+     - ``model`` bench (rows model_lock and model_bits at ss). ``make search`` for the other cases.
    * - DR3
      - high
      - The logic was reset by the pd pin alone, so a supply ramp with pd low never reset it, and a pd edge near a clock edge split the counters. The reset is pd or not ready, through a two-flop synchroniser on the gated clock, and every array pointer comes from one counter.
@@ -53,8 +53,8 @@ Review of the plan
    * - DR8
      - medium
      - 100,000 error-free bits at 16 dB Eb/N0 needs a noise bandwidth near 8 MHz. The stretch row is expected to stay unmet.
-     - Open.
-     - ``model_noise`` and the Eb/N0 sweep: open.
+     - Confirmed on the model. At 16 dB Eb/N0 the integrated absolute noise passes the fixed threshold, so the slicer reads nearly every 0 as a 1 and almost half the bits are wrong (54,076 correct of 100,000 at ss). The stretch row is printed and stays unmet.
+     - ``model_noise`` (stretch row, ss). ``make ber`` for the sweep: no error over 100,000 bits from 26 dB up, 0.46 at 16 dB.
    * - DR9
      - low
      - The budget overstated the 1 level, understated the OTA offset in the 0 level, and let the sign comparator's kickback return to bus P. The comparator's gates are reset to vcm in ph1.
@@ -106,8 +106,8 @@ Review of the first landing
    * - R5
      - high
      - The logic's own sampled-signal bench failed to lock for some edge positions and made bit errors with PRBS data.
-     - Open. The edge search is tuned on the model, which is not built.
-     - Model lock runs and the logic bench: open.
+     - Met on the model at ss for the alternating preamble then PRBS data, from every edge position at 0, 22.5 and 45 degrees (lock within 22.85 symbols, 1,000 of 1,000 bits). The other data patterns are not run with block-simulated parameters yet. The logic bench is not built.
+     - ``model`` bench. ``make search``. Logic bench: open.
    * - R6
      - low
      - The common-mode feedback node settles over about 11 periods (715 ns against 1,000 ns).
@@ -187,8 +187,8 @@ Second review of the plan
    * - 1
      - high
      - With data in pairs (0011), an isolated bit change gives count differences that add to 16 for every phase, so a signed or linear score is flat and the search never locks. The logic now accumulates a quarter of the squared count difference, which peaks where the window edge sits on the symbol edge.
-     - Squared score built. On the sampled-signal bench with the carrier at 0 degrees, 0011 data locks from all 16 edge positions in 7 to 13 symbols, and makes no bit error after lock over 60 symbols. Alternating data still fails to lock from 3 edge positions (R5).
-     - ``make search``. The model's runs at 22.5 and 45 degrees and the logic bench's 0011 checks: open.
+     - Squared score built. On the old sampled-signal bench with the carrier at 0 degrees, 0011 data locked from all 16 edge positions in 7 to 13 symbols with no bit error after lock over 60 symbols. That bench is replaced by the model's case runs.
+     - ``make search`` (now on the model, every edge position at 0, 22.5 and 45 degrees). Not yet run on the landed logic with block-simulated parameters, and the logic bench's 0011 checks are not built: open.
    * - 2
      - medium
      - On a 1 ms supply ramp, ready rises near 1.1 to 1.2 V and the slicer's single auto-zero keeps a trim taken at too low a supply.
@@ -197,8 +197,8 @@ Second review of the plan
    * - 3
      - medium
      - After lock, a long run of 0 bits leaves only noise in the score, and the tracking rule can walk the window off the symbol while lock stays high. The logic now steps only after a set number of detected bit changes and with a margin over the current phase.
-     - Rule built. Not run.
-     - Model run of 1,000 zeros with noise, then data: open.
+     - Rule built. ``make search`` has the case (1,000 zeros at 30 dB Eb/N0 after lock, then data), but it has been run only with placeholder parameters on a trial logic that was not taken.
+     - ``make search``, case zeros_noise: open for the landed logic.
    * - 4
      - high
      - Without a drawn and extracted array, every row passes on estimated parasitics, and a bad floorplan would be found late.

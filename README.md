@@ -26,7 +26,7 @@ When pd falls, the bias starts and raises its ready flag. The logic leaves reset
 
 ## Results
 
-The sampling array is drawn (`make layout`, `scripts/sc_array_layout.py`) and signed off on its own in `signoff/sc_array.toml`: DRC and LVS pass, and its rows run on Magic's extraction (capacitance only). Every receiver bench simulates that extracted array, with its couplings under 0.1 fF moved to ground (`make extract`), and the other blocks as schematics (kit device models with junction areas and estimated wire loads). The real-number model is not built. Unless a line says otherwise, the figures come from the whole sign-off run `signoff run signoff/batrel.toml` in a fresh clone with an empty HOME (`bash .ci/run`, commit 44630c4, "Simulate the receiver on the extracted array ..."). tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
+The sampling array is drawn (`make layout`, `scripts/sc_array_layout.py`) and signed off on its own in `signoff/sc_array.toml`: DRC and LVS pass, and its rows run on Magic's extraction (capacitance only). Every receiver bench simulates that extracted array, with its couplings under 0.1 fF moved to ground (`make extract`), and the other blocks as schematics (kit device models with junction areas and estimated wire loads). The real-number model takes its parameters from block simulations of the same corner and runs the product logic in Icarus (see below). Unless a line says otherwise, the figures come from the whole sign-off run `signoff run signoff/batrel.toml` in a fresh clone with an empty HOME (`bash .ci/run`, commit 44630c4, "Simulate the receiver on the extracted array ..."). tt is 1.8 V and 27 C, ss is 1.7 V and 0 C with high resistors and capacitors, and ff is 1.9 V and 70 C with low ones.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -79,6 +79,46 @@ The active power is 1.170 mW from the receiver on transistors (650 uA, the logic
 | bias, preamp and integrator | under 0.006 each |
 | total (pd_ua) | 0.555 |
 
+### The real-number model
+
+`model/batrel_model.sv` models the analog path from the pins to the logic's inputs, and the product logic runs unchanged beside it in Icarus (`benches/model/tb_model.sv`). The preamp is H(s) = G (s/wh)/(1 + s/wh) 1/(1 + s/wl) exp(-s tau) from the pins to a sampling unit's capacitors, split into two first-order modes, so a carrier flip and white noise at the pins are both followed exactly between samples. The array holds each written unit's sample, and the units that the logic selects share on bus P with the gain that the block run measured. The sign comparator decides bus P against its flip point with its noise, the chopper turns the integrator's step g (|d| + r s) + o by that decision, and the slicer compares the held integrator against the threshold and its trimmed flip point, so the logic's own auto-zero search runs on it. The stimulus (`model/batrel_source.sv`) is the rig's: DPSK on the carrier, the interferer, seeded white noise of one-sided density N0 on rf_p - rf_n, and a clock offset in ppm.
+
+Every model bench first runs `model/parameters.py` at its corner, which simulates the blocks through the sign-off's header and netlist (decks in `benches/model/`) and writes the parameters. The preamp is fitted to its gain and phase at 20 MHz and at 1 MHz from an AC run into the extracted array. The clock edges come from a transient of the bias and clock generator. The share, the integrator's step, the chopper's residue and the offsets come from a transient of the extracted array, sign comparator, chopper and integrator with known pairs. The comparators' flip points come from short searches. Their noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+
+| Model row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| model_lock, slowest lock from enable over 16 edge positions and 3 carrier phases (symbols) | at most 24 | 22.85 | ss | model |
+| model_bits, fewest correct bits of 1,000 after lock over the same 48 runs | at least 1,000 | 1,000 | ss | model |
+| model_agreement, largest difference of the end-of-symbol integrator on a 1, model against transistors (%) | at most 10 | 8.92 | tt | model and extracted array |
+| the same on the 0, in mV (printed, not judged) | | 1.20 | tt | model and extracted array |
+| model_interferer (stretch), fewest correct bits of 1,000 with the interferer at +18 dB | at least 1,000 | 1,000 | ss | model |
+| model_noise (stretch), correct bits of 100,000 at 16 dB Eb/N0 at the pins | at least 100,000 | 54,076 | ss | model |
+
+The figures come from the fresh-clone CI run at commit 33165a3. In the agreement run the transistors ended the two 1s at 227.0 and 225.8 mV and the 0 at -4.6 mV, the model at 244.7, 246.0 and -5.8 mV. After lock the window's first integrated sample was within one sample of the symbol edge in 34 of the 48 lock runs, and up to 4 samples late in 13 and 6 late in one. The guard samples make one sample harmless, and every bit was read correctly, but the search does not yet hold the window within one sample (listed in `signoff/pending`).
+
+The block simulations gave these parameters (same CI run, bench `model` at ss and `agreement` at tt).
+
+| Parameter | ss | tt |
+|---|---|---|
+| preamp gain and phase at 20 MHz into a sampling unit (dB, degrees) | 12.20, -37.5 | 12.40, -23.0 |
+| fitted preamp: midband gain, high-pass corner, load pole, delay | 5.39, 4.61 MHz, 24.6 MHz, 1.58 ns | 5.11, 5.57 MHz, 31.9 MHz, 0.91 ns |
+| worst fit error over 2 to 40 MHz (dB, degrees) | 0.28, 0.98 | 0.06, 0.38 |
+| sampled noise, preamp and switches, an estimate from .noise (mV rms) | 0.63 | 0.67 |
+| ready after pd, and the ph1e fall and the strobe after the clk16 rise (ns) | 111.9, 32.5, 51.3 | 80.8, 32.2, 47.1 |
+| bus P per volt of sampled difference | -0.269 | -0.263 |
+| integrator step per volt of difference, and its offset a sample (mV) | 0.109, -1.73 | 0.130, -0.63 |
+| chopper residue on the difference (mV) | 7.39 | -3.10 |
+| sign comparator flip point and noise estimate (mV) | 0.88, 1.19 | 0.13, 1.23 |
+| slicer threshold, flip point at code 16 and step a code (mV) | 106.2, -1.43, -1.25 | 112.5, -0.39, -1.25 |
+
+The model's bit error rate against Eb/N0 at ss (`make ber`, `doc/ber.txt`) is 0.46 at 16 dB, 1.6e-2 at 22 dB and 7.1e-4 at 24 dB, and no error occurs over 100,000 bits from 26 dB up. At 16 dB the integrated absolute noise passes the fixed threshold, so a 0 reads as a 1, as the design review expected. Points with no error are drawn on the dotted line at half an error.
+
+![bit error rate against Eb/N0](doc/ber.png)
+
+The lock run starts from each of the 16 edge positions within a symbol with the carrier 0, 22.5 and 45 degrees off the samples' zero crossings, at 30 mV of data (the bottom of the input range) with the interferer at +12 dB. It sends a 24-symbol alternating preamble and then PRBS data, and counts the bits read on dclk from the rise of lock, a lost or repeated bit as an error. The lock pin rises with the bit of the first window that began after the lock decision, because the bit of the window before it was sliced on a window placed before the move. The agreement bench runs the whole receiver on transistors at tt for 5 us at 30 mV (bits 1, 1, 0 after start-up) and the model with the same stimulus, and compares the integrator where the slicer holds it. Its figure is the largest difference on a 1 as a share of the transistor value. A 0 ends within a few millivolts of zero, where a share means nothing, so its difference is printed in millivolts.
+
+`make search SEARCH_ARGS=FILE` runs the edge search cases of the design review (alternating preamble, PRBS of three seeds, 0011 pairs, an idle carrier then data, a single transition, an idle carrier alone, 1,000 zeros with noise then data, and a clock offset of +200 and -200 ppm) from every edge position and carrier phase, about 11 CPU minutes, and writes `model/search_results.txt`. It has not yet been run with block-simulated parameters on the landed logic. A search tuned on placeholder parameters (scores summed over four phases, a relative lock margin, tracking from the same estimate) locked later on the slow corner's block-simulated parameters (38 against 21 symbols) and was not taken. `make ber` sweeps Eb/N0 from 16 to 30 dB at ss, 100,000 bits a point, and writes `doc/ber.txt` and `doc/ber.png`.
+
 ### The drawn array
 
 ![sc_array layout](doc/sc_array_layout.png)
@@ -128,13 +168,13 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
     make check
 
-`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search` runs the logic's edge search on a sampled-signal channel in Icarus from all 16 edge positions with alternating, PRBS7 and 0011 data, and writes `build/search/summary.txt`. `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
+`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search SEARCH_ARGS=FILE` and `make ber` run the model's longer records (see above). `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
 
-The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the kit-cell netlist writer and the coupling lumping against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Two of its twelve cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, are listed misses, because tracking does not follow them. The sign-off runs also plant two faults in copies of the project. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch.
+The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script and the bit error table against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Two of its twelve cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, are listed misses, because tracking does not follow them. The sign-off runs also plant three faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch.
 
 ## Benches and CPU time
 
-The times are the wall time of each run in the whole sign-off run at commit 44630c4, one ngspice thread a run and at most eight runs at once on this project's 8-core machine. The runs' CPU (user) time added up to 12% less than these. The whole CI took 22.3 minutes of wall time and 146.6 CPU minutes (user time) with the sign-off of `signoff/batrel.toml`, before the sign-off of `signoff/sc_array.toml`, which took 2.9 CPU minutes in its own run. A second fresh-clone CI at commit 23bc7fb, with both configurations, ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 5 passed, 0 failed) in 28.1 minutes and 195.9 CPU minutes, every run about 30% slower on the same machine, so the 160 CPU minutes that CI aims at is not held in every run and stays listed.
+The times are the wall time of each run in the whole sign-off run at commit 44630c4 (the model's benches: CPU time of the runs named, made with `signoff sim`), one ngspice thread a run and at most eight runs at once on this project's 8-core machine. The runs' CPU (user) time added up to 12% less than these. The whole CI took 22.3 minutes of wall time and 146.6 CPU minutes (user time) with the sign-off of `signoff/batrel.toml`, before the sign-off of `signoff/sc_array.toml`, which took 2.9 CPU minutes in its own run. A second fresh-clone CI at commit 23bc7fb, with both configurations, ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 5 passed, 0 failed) in 28.1 minutes and 195.9 CPU minutes, every run about 30% slower on the same machine, so the 160 CPU minutes that CI aims at is not held in every run and stays listed. With the model's benches, the fresh-clone CI at commit 33165a3 ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 9 passed, 0 failed) in 44.8 minutes and 271.0 CPU minutes, while a 20-minute run of `make ber` shared the machine, against the plan's 185 CPU minutes with every part built.
 
 | Bench | What it runs | Corners | Time a run |
 |---|---|---|---|
@@ -143,6 +183,10 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 | power | whole receiver from enable, 2.6 us, then the logic's gate-level activity run and OpenSTA | tt | 3.8 min |
 | powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 250 ns | tt at 70 C | 6.8 min |
 | array | bias, clock generator, preamp, extracted array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 3.9 to 4.1 min |
+| model | block simulations at the corner (preamp AC and noise, start-up and clock timing, array pairs through the integrator, comparator flip points and noise), then 48 lock runs of 1,060 symbols on the model in Icarus | ss | about 3.6 CPU min (run `model1`) |
+| model_noise | the same block simulations, then 100,000 bits at 16 dB Eb/N0 | ss | about 4 CPU min |
+| model_interferer | the same block simulations, then the 48 lock runs at +18 dB | ss | about 3.6 CPU min |
+| agreement | the same block simulations, the whole receiver on transistors for 5 us at 30 mV with the extracted array, then the model | tt | about 10.5 CPU min (run `agree2`) |
 | bus_cap | bus P of the extracted array and one sampling capacitor by AC at 1 MHz | tt ss ff | 3 s |
 | preamp_ac | preamp into the extracted array in ph1 by AC (gain, phase and sampled phase at 20 MHz, high-pass corner, 1 MHz rejection), and the ph1e fall from a 40 ns transient | tt ss ff | 14 to 17 s |
 | ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 2 to 5 s |
@@ -163,4 +207,5 @@ The receiver configuration moves the extracted array's couplings under 0.1 fF to
 
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
 - `doc/sc_array_layout.png`: the drawn array, made by `make layout-png`.
+- `doc/ber.txt` and `doc/ber.png`: the model's bit error rate against Eb/N0 at ss, made by `make ber`.
 - `doc/design_review.rst`: the findings of the design reviews, with their status and the test that covers each.
