@@ -9,7 +9,8 @@ module batrel_logic #(
     parameter int LOCK_MARGIN = 12,     // best score over every phase more than two samples away
     parameter int LOCK_CHANGES = 3,     // bit changes seen at the window phase before lock
     parameter int STEP_CHANGES = 4,     // bit changes between tracking steps
-    parameter int STEP_MARGIN = 8,      // neighbour score over the window phase to step
+    parameter int LEAN_LIMIT = 64,      // early less late neighbour score that steps the window
+    parameter int LEAN_LEAK = 5,        // lean leak, a 2^-LEAN_LEAK share a symbol
     parameter int TRIM_SLOT = 7,        // window slot of the slicer's trim check in each symbol
     parameter bit AZ_CLEAR_ON = 1'b1    // slicer output that clears a trial trim bit
 ) (
@@ -66,19 +67,22 @@ module batrel_logic #(
     logic [9:0]  score [16];
     logic [3:0]  lock_changes, step_changes;
     logic        scoring;
+    logic [7:0]  increment;
+    logic signed [11:0] lean;          // window's early neighbour over its late one, once locked
 
     assign count_step = $signed({1'b0, count_new}) - $signed({1'b0, count_old});
     assign scoring = (valid_count >= 6'd51);
+    assign increment = 8'((count_step * count_step) >> 2);
 
     // add a quarter of the squared count step, saturating, with a leak once locked
     function automatic logic [9:0] scored_value(input logic [9:0] old, input logic locked);
         logic [11:0] sum;
-        sum = 12'(old) + 12'((count_step * count_step) >> 2) - (locked ? 12'(old >> 4) : 12'd0);
+        sum = 12'(old) + 12'(increment) - (locked ? 12'(old >> 4) : 12'd0);
         return (sum > 12'h3ff) ? 10'h3ff : 10'(sum);
     endfunction
 
     // scan one phase a period for the highest plateau
-    logic [9:0]  scan_top, scan_value, best_score, here_score, early_score, late_score;
+    logic [9:0]  scan_top, scan_value, best_score;
     logic [3:0]  scan_start, scan_length, scan_distance, best_phase;
     logic        scan_in_run, scan_far_ok, far_ok, scan_extends;
 
@@ -96,15 +100,7 @@ module batrel_logic #(
             far_ok <= 1'b0;
             best_phase <= '0;
             best_score <= '0;
-            here_score <= '0;
-            early_score <= '0;
-            late_score <= '0;
         end else if (state == RUN) begin
-            // the window phase and its neighbours, for tracking
-            if (sample == phase) here_score <= scan_value;
-            if (sample == phase - 4'd1) early_score <= scan_value;
-            if (sample == phase + 4'd1) late_score <= scan_value;
-
             if (sample == 4'd0 || scan_value > scan_top) begin
                 scan_top <= scan_value;
                 scan_start <= sample;
@@ -161,12 +157,12 @@ module batrel_logic #(
             end else if (target != phase) begin
                 goal = target;
             end else if (step_changes >= 4'(STEP_CHANGES)) begin
-                if (11'(late_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
-                    track_now = 1'b1;
-                    goal = phase + 4'd1;
-                end else if (11'(early_score) > 11'(here_score) + 11'(here_score >> 3) + 11'(STEP_MARGIN)) begin
+                if (lean > $signed(12'(LEAN_LIMIT))) begin
                     track_now = 1'b1;
                     goal = phase - 4'd1;
+                end else if (lean < -$signed(12'(LEAN_LIMIT))) begin
+                    track_now = 1'b1;
+                    goal = phase + 4'd1;
                 end
             end
         end
@@ -211,6 +207,7 @@ module batrel_logic #(
             bit_locked <= 1'b0;
             lock_changes <= '0;
             step_changes <= '0;
+            lean <= '0;
             dout <= 1'b0;
             dclk <= 1'b0;
         end else if (rst_sync) begin
@@ -286,8 +283,17 @@ module batrel_logic #(
                     end
 
                     // score the window that ended two samples ago, which started at this sample count
+                    // The lean compares the windows one sample either side of the score peak that the
+                    // window sits on. They share 14 samples, so their difference keeps little of the
+                    // noise that each score holds. The early side weighs 9/8, because unweighted the
+                    // window settled half a sample after the symbol edge on the model.
                     if (scoring) begin
                         score[sample] <= scored_value(score[sample], locked);
+                        if (locked && sample == phase + 4'(CORRECTION) - 4'd1)
+                            lean <= lean + $signed({4'd0, increment}) + $signed({7'd0, increment[7:3]})
+                                    - (lean >>> LEAN_LEAK);
+                        else if (locked && sample == phase + 4'(CORRECTION) + 4'd1)
+                            lean <= lean - $signed({4'd0, increment});
                         if (sample == phase && count_step * count_step >= 16) begin
                             if (lock_changes != 4'hf) lock_changes <= lock_changes + 4'd1;
                             if (step_changes != 4'hf) step_changes <= step_changes + 4'd1;
@@ -297,7 +303,10 @@ module batrel_logic #(
                     // move the window
                     if (lock_now) locked <= 1'b1;
                     if (lock_now || track_now) target <= goal;
-                    if (lock_now || later || earlier) step_changes <= '0;
+                    if (lock_now || later || earlier) begin
+                        step_changes <= '0;
+                        lean <= '0;
+                    end
                     phase <= phase_coming;
                     waiting <= waiting_coming;
                     cut <= earlier;

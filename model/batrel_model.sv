@@ -201,7 +201,7 @@ module batrel_model (
     real integrator, held, bus, difference, step, last_sample, last_sample_ns;
     int  samples_taken;
     bit  integrating;
-    event window_started;
+    event window_started, units_compared;
     real window_first_ns;
 
     batrel_preamp preamp ();
@@ -300,6 +300,7 @@ module batrel_model (
         for (int k = 18; k < 20; k++) if (rsel[k]) begin compare += unit_value[k]; compares++; end
         difference = (compares > 0 ? compare / compares : 0.0) - (keeps > 0 ? keep / keeps : 0.0);
         bus = share_gain * difference;
+        -> units_compared;
 
         // sign of bus P, and the chopper turned by it
         sign_in = (bus + sign_noise * gaussian() > sign_offset);

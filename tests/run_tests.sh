@@ -60,6 +60,9 @@ python3 -m unittest tests/model/test_run_model.py; record model_readers $?
 echo "running the bit error table's tests"
 python3 -m unittest tests/model/test_ber_table.py; record ber_table $?
 
+echo "running the logic bench's readers' tests"
+python3 -m unittest tests/logic/test_run_logic_bench.py; record logic_bench_readers $?
+
 echo "running the model parameter script's tests"
 python3 -m unittest tests/model/test_parameters.py; record model_parameters $?
 
