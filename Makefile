@@ -16,7 +16,7 @@ cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pi
 test -s $@
 endef
 
-.PHONY: all logic walk synth layout layout-png extract test signoff check search crossings ber clean
+.PHONY: all logic walk synth layout layout-png extract test signoff check search crossings ber plots clean
 
 all: logic walk synth layout extract
 
@@ -129,6 +129,24 @@ ber: extract $(PLOT_PYTHON)
 	if [ "$$status" -gt 1 ]; then tail -20 $(BUILD)/ber/sim.log; echo "ber: signoff could not run (exit $$status)"; exit 1; fi; \
 	$(PLOT_PYTHON) scripts/ber_table.py $(BUILD)/ber/runs/spec/model_sweep/ss/command.log doc/ber.txt \
 	    --png doc/ber.png --source "bench model_sweep at ss, $$source"
+
+# datasheet curves: the integrator at tt on transistors and the model (bench agreement, about
+# 11 CPU minutes), and lock time by starting phase on the model at ss (bench model, about 4)
+plots: all $(PLOT_PYTHON)
+	@mkdir -p $(BUILD)/plots
+	@source="commit $$(git rev-parse --short HEAD)"; \
+	git diff --quiet HEAD -- model logic benches circuits || source="$$source with local changes"; \
+	for run in "agreement tt" "model ss"; do \
+	    set -- $$run; \
+	    echo "plots: running signoff sim of $$1 at $$2, log in $(BUILD)/plots/$$1.log"; \
+	    signoff sim signoff/batrel.toml $$1 --corner $$2 --out $(BUILD)/plots/runs > $(BUILD)/plots/$$1.log 2>&1; \
+	    status=$$?; \
+	    if [ "$$status" -gt 1 ]; then tail -20 $(BUILD)/plots/$$1.log; echo "plots: signoff could not run $$1 (exit $$status)"; exit 1; fi; \
+	done; \
+	$(PLOT_PYTHON) scripts/datasheet_plots.py integrator $(BUILD)/plots/runs/spec/agreement/tt doc/integrator.png \
+	    --title "Batrel integrator at tt, 30 mV, extracted array ($$source)" && \
+	$(PLOT_PYTHON) scripts/datasheet_plots.py lock $(BUILD)/plots/runs/spec/model/ss/command.log doc/lock_time.txt doc/lock_time.png \
+	    --source "bench model at ss, $$source" --title "Batrel model at ss, lock time by starting phase"
 
 clean:
 	rm -rf $(BUILD)

@@ -23,13 +23,13 @@ Review of the plan
    * - DR2
      - high
      - The first edge search tied over four phases and locked blind. Whole windows are scored, the plateau centre is taken less a correction, lock needs evidence and a margin, and a leak lets the window track after lock.
-     - Rules built in the logic. On the model at ss with block-simulated parameters, the search locks from every edge position and carrier phase within 22.85 symbols and then reads 1,000 of 1,000 bits (bench ``model`` in the fresh-clone CI run at commit 33165a3; after lock the window sat within one sample of the edge in 34 of the 48 runs and up to 6 samples late in the others, so that part of the fix is still open). The lock pin now rises with the bit of the first window placed after the lock decision, because the first bit read after lock came from the window before the move. The correction and margins were not retuned. A retuned search tried on placeholder parameters locked later on the block-simulated ones and was not taken. An idle carrier and 0011 data are not yet run with block-simulated parameters.
-     - ``model`` bench (rows model_lock and model_bits at ss). ``make search`` for the other cases.
+     - Rules built in the logic. On the model at ss with block-simulated parameters, the search locks from every edge position and carrier phase within 22.85 symbols and then reads 1,000 of 1,000 bits (bench ``model`` in the fresh-clone CI run at commit 33165a3; after lock the window sat within one sample of the edge in 34 of the 48 runs and up to 6 samples late in the others, so that part of the fix is still open). The lock pin now rises with the bit of the first window placed after the lock decision, because the first bit read after lock came from the window before the move. The correction and margins were not retuned. A retuned search tried on placeholder parameters locked later on the block-simulated ones and was not taken. Tracking now steps by the lean of the score peak's two neighbours, which holds the window within one sample in 40 of the 48 lock runs at ss with the same lock time and bits (design notes, Logic bench). The logic bench runs the idle carrier, 0011 data, a single transition, 1,000 zeros with noise, a 200 ppm offset and both resets on the model at ss. An idle carrier still makes the search lock, and 0011 data with no preamble locks late from two edge positions at the zero-crossing placement. Both stay listed misses (rows search_idle_lock and review_case_1 in ``signoff/pending``).
+     - ``model`` bench (rows model_lock and model_bits at ss). ``logic_bench`` (rows logic_bench, logic_bench_checks, its listed misses).
    * - DR3
      - high
      - The logic was reset by the pd pin alone, so a supply ramp with pd low never reset it, and a pd edge near a clock edge split the counters. The reset is pd or not ready, through a two-flop synchroniser on the gated clock, and every array pointer comes from one counter.
-     - Built.
-     - ``bias_start`` case B (supply ramp with pd low). Icarus reset test and the 16-point pd release: open.
+     - Built. The logic bench's reset cases, pd low from time zero and ready pulled low for 500 ns in a run, leave no output unknown after reset and every output at rest while in reset (``logic_bench``, row logic_reset, 0 unknown outputs).
+     - ``bias_start`` case B (supply ramp with pd low). ``logic_bench`` reset cases. The 16-point pd release: ``make startup-phase``.
    * - DR4
      - high
      - The plan's CPU estimate assumed a quarter of the real time points. A 1 us slice is timed first, and long runs become make targets.
@@ -106,8 +106,8 @@ Review of the first landing
    * - R5
      - high
      - The logic's own sampled-signal bench failed to lock for some edge positions and made bit errors with PRBS data.
-     - Met on the model at ss for the alternating preamble then PRBS data, from every edge position at 0, 22.5 and 45 degrees (lock within 22.85 symbols, 1,000 of 1,000 bits). The other data patterns are not run with block-simulated parameters yet. The logic bench is not built.
-     - ``model`` bench. ``make search``. Logic bench: open.
+     - Met on the model at ss for the alternating preamble then PRBS data, from every edge position at 0, 22.5 and 45 degrees (lock within 22.85 symbols, 1,000 of 1,000 bits). The logic bench checks every bit read with lock high against the bit sent, in 32 cases of every pattern, and none of its bit checks fails. Its 10 listed misses are window, lock-time and idle-lock failures (see DR2).
+     - ``model`` bench. ``logic_bench``.
    * - R6
      - low
      - The common-mode feedback node settles over about 11 periods (715 ns against 1,000 ns).
@@ -169,7 +169,7 @@ Review of the corner work
    * - R15
      - high
      - A move of the window to a later phase sliced a window a second time and overwrote its bit. A move to a later phase now waits for the new window's own slot 0, a move to an earlier phase goes one sample a window, only a full window is sliced, and dclk rises once for each bit.
-     - Fixed in the logic. ``tb_moves`` reads every bit on dclk through moves of 1, 2 and 5 samples later and 1, 2 and 4 earlier by the lock decision and one sample each way by tracking, with no lost, repeated or wrong bit. Two tracking cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, stay listed misses, because tracking does not follow them (R5). The receiver deck reads its bits on dclk.
+     - Fixed in the logic. ``tb_moves`` reads every bit on dclk through moves of 1, 2 and 5 samples later and 1, 2 and 4 earlier by the lock decision and one sample each way by tracking, with no lost, repeated or wrong bit. With the lean tracking the two-sample step to an earlier phase is followed, and three tracking cases are listed misses, because the window ends one sample from the claimed move while every bit is read. The receiver deck reads its bits on dclk.
      - ``tb_moves`` in ``make test``, ``receiver`` bench.
 
 Second review of the plan
@@ -187,8 +187,8 @@ Second review of the plan
    * - 1
      - high
      - With data in pairs (0011), an isolated bit change gives count differences that add to 16 for every phase, so a signed or linear score is flat and the search never locks. The logic now accumulates a quarter of the squared count difference, which peaks where the window edge sits on the symbol edge.
-     - Squared score built. On the old sampled-signal bench with the carrier at 0 degrees, 0011 data locked from all 16 edge positions in 7 to 13 symbols with no bit error after lock over 60 symbols. That bench is replaced by the model's case runs.
-     - ``make search`` (now on the model, every edge position at 0, 22.5 and 45 degrees). Not yet run on the landed logic with block-simulated parameters, and the logic bench's 0011 checks are not built: open.
+     - Squared score built, partly met. On the model at ss with the landed logic, 0011 data with no preamble locks from edges 0, 250, 500 and 750 ns at 45 degrees and from 0 ns at the zero-crossing placement within 24 symbols and reads every bit after lock. From 250 and 750 ns at the zero-crossing placement lock rises after 25.8 and 31.3 symbols, and from 500 ns the window stays 2 samples late. These three cases are listed misses (review_case_1 in ``signoff/pending``).
+     - ``logic_bench``, pairs cases.
    * - 2
      - medium
      - On a 1 ms supply ramp, ready rises near 1.1 to 1.2 V and the slicer's single auto-zero keeps a trim taken at too low a supply.
@@ -197,8 +197,8 @@ Second review of the plan
    * - 3
      - medium
      - After lock, a long run of 0 bits leaves only noise in the score, and the tracking rule can walk the window off the symbol while lock stays high. The logic now steps only after a set number of detected bit changes and with a margin over the current phase.
-     - Rule built. ``make search`` has the case (1,000 zeros at 30 dB Eb/N0 after lock, then data), but it has been run only with placeholder parameters on a trial logic that was not taken.
-     - ``make search``, case zeros_noise: open for the landed logic.
+     - Met on the model. With 1,000 zeros at 26 dB Eb/N0 at the pins after lock and then 200 PRBS bits, every window stays within one sample of the edge and every bit is read (``logic_bench``, case zeros_after_lock, model at ss). The case is not run on transistors.
+     - ``logic_bench``, case zeros_after_lock.
    * - 4
      - high
      - Without a drawn and extracted array, every row passes on estimated parasitics, and a bad floorplan would be found late.

@@ -309,6 +309,7 @@ module batrel_model (
             step = integrator_gain * sign * (difference + array_residue) + integrator_offset;
             integrator += step;
         end
+        if (trace) $display("model: integrator %0.3f mV at %0.2f ns", (irst ? integrator_reset : integrator) * 1e3, $realtime);
 
         // mark the sample that a window integrates first
         if (integ && !integrating) begin

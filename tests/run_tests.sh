@@ -63,6 +63,9 @@ python3 -m unittest tests/model/test_ber_table.py; record ber_table $?
 echo "running the logic bench's readers' tests"
 python3 -m unittest tests/logic/test_run_logic_bench.py; record logic_bench_readers $?
 
+echo "running the datasheet plots' readers' tests"
+python3 -m unittest tests/plots/test_datasheet_plots.py; record datasheet_plots $?
+
 echo "running the model parameter script's tests"
 python3 -m unittest tests/model/test_parameters.py; record model_parameters $?
 

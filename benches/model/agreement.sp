@@ -18,6 +18,8 @@ rusage cputime
 meas tran supply find v(vdd) at=1u
 let half = supply/2
 let level = v(xrx.int_p) - v(xrx.int_n)
+* keep the integrator for the datasheet plot
+wrdata integrator.txt level
 let window = 1
 let searching = 1
 let from = 0

@@ -119,6 +119,12 @@ The lock run starts from each of the 16 edge positions within a symbol with the 
 
 `make search SEARCH_ARGS=FILE` runs the edge search cases of the design review (alternating preamble, PRBS of three seeds, 0011 pairs, an idle carrier then data, a single transition, an idle carrier alone, 1,000 zeros with noise then data, and a clock offset of +200 and -200 ppm) from every edge position and carrier phase, about 11 CPU minutes, and writes `model/search_results.txt`. It has not yet been run with block-simulated parameters on the landed logic. A search tuned on placeholder parameters (scores summed over four phases, a relative lock margin, tracking from the same estimate) locked later on the slow corner's block-simulated parameters (38 against 21 symbols) and was not taken. `make ber` sweeps Eb/N0 from 16 to 30 dB at ss, 100,000 bits a point, and writes `doc/ber.txt` and `doc/ber.png`.
 
+### The logic bench
+
+The logic bench (`benches/logic/tb_logic.sv`, run by `benches/logic/run_logic_bench.py`) runs the product logic beside the real-number model in Icarus, with the model's parameters fixed from one slow-corner run (`tests/cases/logic_bench.args`, from the bench `model` at ss at commit 4ea5b12), so that it judges the logic alone and runs once. It checks every bit read on dclk with lock high against the bit sent (a lost or repeated bit fails), every window against its symbol edge once lock is high (within one sample), every ph1's write selects (one keep unit, one on from the last, and one compare unit, alternating) and every compare's read selects (the compare unit just written and the keep unit written 16 samples before it), dclk at least four periods from any dout change and 15 to 17 periods apart, lock low on an idle carrier, lock within 24 symbols of enable, of the end of the idle carrier or of a reset, and the outputs at rest in reset. The reset test counts every output bit that is X or Z after reset has taken hold, with pd low from time zero and with ready pulled low for 500 ns in a run.
+
+Its 32 cases are PRBS from 6 edge positions at 0, 22.5 and 45 degrees, 0011 pairs with no preamble from 4 edges at 0 and 45 degrees, an idle carrier then data, a single transition, 1,000 zeros at 26 dB Eb/N0 after lock then data, a 200 ppm clock offset over 1,000 bits, and the two reset cases. A case that fails with the landed logic stays in the bench as a listed miss (`tests/cases/logic_bench.misses`, each with the failure seen), is printed as one, and is left out of logic_bench.failures. A listed case that passes counts as a failure, so the list stays true. `signoff sim signoff/batrel.toml logic_bench` at commit 8eaa056 made 302,255 checks with 0 failures and 0 unknown outputs, and listed 10 misses: windows 2 to 3 samples late after the lock decision (4 PRBS cases), 0011 data with no preamble locking late or 2 samples late (3 cases), lock on the idle carrier, windows 2 samples late for 254 of 999 windows at 200 ppm, and a lock again 26 symbols after ready rose. These stand in `signoff/pending` (logic_bench_misses, search_idle_lock, review_case_1, search_window_error).
+
 ### The drawn array
 
 ![sc_array layout](doc/sc_array_layout.png)
@@ -168,9 +174,9 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
     make check
 
-`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search SEARCH_ARGS=FILE` and `make ber` run the model's longer records (see above). `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
+`signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search SEARCH_ARGS=FILE` and `make ber` run the model's longer records (see above). `make plots` runs the agreement bench at tt and the model bench at ss with `signoff sim` (about 15 CPU minutes) and draws the datasheet's integrator and lock-time curves. `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
 
-The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script and the bit error table against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Two of its twelve cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, are listed misses, because tracking does not follow them. The sign-off runs also plant three faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch.
+The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script, the bit error table, the logic bench's readers and the datasheet plots' readers against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Three of its twelve cases are listed misses: after a step of the symbol timing by one sample later, one sample earlier, and two samples earlier with alternating data at 45 degrees, tracking ends one sample from the claimed move, while every bit is read. The sign-off runs also plant four faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch. `tests/faults/read_pointer.patch` reads the keep unit one unit early, so each compare subtracts the sample 17 periods back, and the row logic_bench must then fail (a copy run straight made 108,481 failures).
 
 ## Benches and CPU time
 
@@ -187,6 +193,7 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 | model_noise | the same block simulations, then 100,000 bits at 16 dB Eb/N0 | ss | about 4 CPU min |
 | model_interferer | the same block simulations, then the 48 lock runs at +18 dB | ss | about 3.6 CPU min |
 | agreement | the same block simulations, the whole receiver on transistors for 5 us at 30 mV with the extracted array, then the model | tt | about 10.5 CPU min (run `agree2`) |
+| logic_bench | the logic beside the model in Icarus, 32 cases, fixed slow-corner parameters | none | 42 CPU s with `signoff sim` (21 s for the cases) |
 | bus_cap | bus P of the extracted array and one sampling capacitor by AC at 1 MHz | tt ss ff | 3 s |
 | preamp_ac | preamp into the extracted array in ph1 by AC (gain, phase and sampled phase at 20 MHz, high-pass corner, 1 MHz rejection), and the ph1e fall from a 40 ns transient | tt ss ff | 14 to 17 s |
 | ota_loop | integrator loop gain in its integrate, hold and reset states, by AC | tt ss ff, ss at 0 and 70 C | 2 to 5 s |
@@ -205,6 +212,8 @@ The receiver configuration moves the extracted array's couplings under 0.1 fF to
 
 ## Documents
 
+- `doc/datasheet.rst`: what a designer needs to drop Batrel into a chip, with its performance table and main curves.
+- `doc/integrator.png`, `doc/lock_time.png` and `doc/lock_time.txt`: the datasheet's integrator and lock-time curves, made by `make plots`.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
 - `doc/sc_array_layout.png`: the drawn array, made by `make layout-png`.
 - `doc/ber.txt` and `doc/ber.png`: the model's bit error rate against Eb/N0 at ss, made by `make ber`.
