@@ -69,7 +69,7 @@ Review of the plan
      - low
      - The preamp's phase at 20 MHz moves about 15 degrees over corners, so one carrier phase does not put samples on zero crossings everywhere.
      - Done. The preamp's phase at 20 MHz into the array is -13.0, -20.4 and -4.3 degrees at tt, ss and ff, and the phase across a writing unit's capacitors -17.8, -30.9 and -7.1 degrees. Each corner's carrier phase (-34, -17 and -45 degrees) is fitted from the zero and peak samples on bus P in 2.1 us receiver runs, which puts the zero samples within 0.5 degrees of the crossings at ss and ff and 1.8 degrees at tt (runs ``final2_ss``, ``final_ff`` and ``final2_tt``).
-     - ``preamp_ac`` at every corner (row preamp_gain). The mismatch bench at ss at 0 and +-10 degrees: open.
+     - ``preamp_ac`` at every corner (row preamp_gain). The mismatch bench at ss at 0 and +-10 degrees: open (review_dr11_phase_sweep in ``signoff/pending``).
 
 Review of the first landing
 ---------------------------
@@ -160,7 +160,7 @@ Review of the corner work
      - high
      - The rig's symbol edges were fixed while the first window follows the corner's ready, so at 300 mV the first integrated slot took a pair of the previous symbol and read every 0 after a 1 at about 276 mV at tt. The rigs place each corner's edges from its first window, and the clock starts 12.5 ns after enable so that ready sits at least 12 ns from a logic clock edge at every corner.
      - Fixed. The receiver deck prints first_window_offset = -1 at tt, ss and ff, and reads 8 of 8 bits at 100 and at 300 mV at every corner (runs ``out_r13b`` and ``out_s300``, schematic). Lock did not rise within the 10 us in these runs. In the review's runs it rose only with moved edges at ss and ff and moved the window in directions that do not follow the edge, so the search stays to be tuned on the model (R5).
-     - ``receiver`` bench at every corner (first_window_offset and every level). The 300 mV runs with ``signoff sim``, recorded in the README. The whole search from enable until lock at tt: open.
+     - ``receiver`` bench at every corner (first_window_offset and every level). The 300 mV runs with ``signoff sim``, recorded in the README. The whole search from enable until lock at tt on transistors: open (review_r13_search_transistors in ``signoff/pending``); on the model it is shown by the ``model`` bench and ``logic_bench``.
    * - R14
      - high
      - The slicer's bottom plates floated between compares and its top plates kept the last decision's charge at ss, so every 0 after a full-scale 1 read 1 at 300 mV.
