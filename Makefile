@@ -139,13 +139,13 @@ plots: all $(PLOT_PYTHON)
 	for run in "agreement tt" "model ss"; do \
 	    set -- $$run; \
 	    echo "plots: running signoff sim of $$1 at $$2, log in $(BUILD)/plots/$$1.log"; \
-	    signoff sim signoff/batrel.toml $$1 --corner $$2 --out $(BUILD)/plots/runs > $(BUILD)/plots/$$1.log 2>&1; \
+	    signoff sim signoff/batrel.toml $$1 --corner $$2 --out $(BUILD)/plots/$$1 > $(BUILD)/plots/$$1.log 2>&1; \
 	    status=$$?; \
 	    if [ "$$status" -gt 1 ]; then tail -20 $(BUILD)/plots/$$1.log; echo "plots: signoff could not run $$1 (exit $$status)"; exit 1; fi; \
 	done; \
-	$(PLOT_PYTHON) scripts/datasheet_plots.py integrator $(BUILD)/plots/runs/spec/agreement/tt doc/integrator.png \
+	$(PLOT_PYTHON) scripts/datasheet_plots.py integrator $(BUILD)/plots/agreement/spec/agreement/tt doc/integrator.png \
 	    --title "Batrel integrator at tt, 30 mV, extracted array ($$source)" && \
-	$(PLOT_PYTHON) scripts/datasheet_plots.py lock $(BUILD)/plots/runs/spec/model/ss/command.log doc/lock_time.txt doc/lock_time.png \
+	$(PLOT_PYTHON) scripts/datasheet_plots.py lock $(BUILD)/plots/model/spec/model/ss/command.log doc/lock_time.txt doc/lock_time.png \
 	    --source "bench model at ss, $$source" --title "Batrel model at ss, lock time by starting phase"
 
 clean:
