@@ -2,6 +2,7 @@
 
 BUILD := build
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 LOGIC := logic/batrel_logic.sv logic/batrel_pins.sv
 CONFIGS := $(wildcard signoff/*.toml)
@@ -16,9 +17,9 @@ cd $(@D) && ngspice -- vlnggen -sv -Wno-fatal --top-module batrel_pins batrel_pi
 test -s $@
 endef
 
-.PHONY: all logic walk synth layout layout-png extract test signoff check search crossings ber clean
+.PHONY: all logic walk flow synth layout layout-png extract test signoff check search crossings ber clean
 
-all: logic walk synth layout extract
+all: logic walk flow synth layout extract
 
 # logic for d_cosim inside ngspice, built by Verilator
 logic: $(BUILD)/logic/batrel_pins.so
@@ -32,15 +33,17 @@ walk: $(BUILD)/walk/batrel_pins.so
 $(BUILD)/walk/batrel_pins.so: logic/batrel_pins.sv tests/cosim/walk_logic.sv circuits/logic_io.spice
 	$(verilate)
 
-# the logic as sky130_fd_sc_hd cells, for power and leakage
+# the logic through the kit's stock OpenROAD flow, routed at the slow and fast corners
+flow: $(BUILD)/flow/batrel_pins.routed.v
+
+$(BUILD)/flow/batrel_pins.routed.v: $(LOGIC) flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/corner_report.tcl
+	WORK_HOME=$(abspath $(BUILD)/flow) bash flow/run_flow.sh
+
+# the routed logic as kit-cell SPICE, for leakage in power-down
 synth: $(BUILD)/logic/batrel_pins.cells.spice
 
-$(BUILD)/logic/batrel_pins.synth.v $(BUILD)/logic/batrel_pins.flat.v &: $(LOGIC) scripts/synth.tcl
+$(BUILD)/logic/batrel_pins.cells.spice: $(BUILD)/flow/batrel_pins.routed.v scripts/cells_spice.py
 	mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -c scripts/synth.tcl > /dev/null
-	test -s $(BUILD)/logic/batrel_pins.synth.v && test -s $(BUILD)/logic/batrel_pins.flat.v
-
-$(BUILD)/logic/batrel_pins.cells.spice: $(BUILD)/logic/batrel_pins.flat.v scripts/cells_spice.py
 	python3 scripts/cells_spice.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 # the sampling array's layout, drawn by its script with klayout.db

@@ -1,5 +1,5 @@
 Batrel active power, analog blocks on transistors
-* The logic's share is added by the post script from its synthesised netlist.
+* The logic's share is added by the post script from the flow's routed netlist.
 
 .param data_mv = 100
 .param s0 = 1 s1 = -1 s2 = -1 s3 = 1 s4 = -1 s5 = -1 s6 = 1 s7 = 1 s8 = 1 s9 = -1 s10 = -1

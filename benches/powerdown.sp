@@ -1,6 +1,6 @@
 Batrel power-down current
 * pd stays high with the clock running at the pin. The receiver runs its logic through d_cosim,
-* and a copy of the logic as kit cells sits on the same input nodes with a supply of its own.
+* and a copy of the routed logic as kit cells sits on the same input nodes with a supply of its own.
 * Each receiver block draws its supply through a sense resistor of its own.
 
 .param data_mv = 100

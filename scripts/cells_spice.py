@@ -6,12 +6,36 @@ import sys
 from pathlib import Path
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-IDENTIFIER = r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*"
+IDENTIFIER = r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?"
 
 
 def node_name(name):
-    """A Verilog net name as a plain SPICE node name."""
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
+    """A Verilog net name as a plain SPICE node name, a bus bit as name_index."""
+    name = re.sub(r"\[(\d+)\]$", r"_\1", name.lstrip("\\"))
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def port_bits(port_text, body):
+    """The ports as single bits, each bus from its least significant bit up."""
+    widths = {}
+    for match in re.finditer(r"\b(?:input|output|inout)\s+(?:wire\s+)?(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?([^;]*);",
+                             body):
+        high, low, names = match.groups()
+        for name in names.split(","):
+            widths[name.strip()] = None if high is None else (int(high), int(low))
+    bits = []
+    for port in (port.strip() for port in port_text.split(",")):
+        if not port:
+            continue
+        if port not in widths:
+            raise ValueError(f"port {port} has no direction")
+        if widths[port] is None:
+            bits.append(port)
+        else:
+            high, low = widths[port]
+            step = 1 if high >= low else -1
+            bits.extend(f"{port}[{index}]" for index in range(low, high + step, step))
+    return bits
 
 
 def read_kit(text):
@@ -32,7 +56,7 @@ def read_netlist(text):
     if len(modules) != 1:
         raise ValueError(f"expected one module, found {len(modules)}")
     top, port_text, body = modules[0]
-    ports = [port.strip() for port in port_text.split(",") if port.strip()]
+    ports = port_bits(port_text, body)
 
     instances = []
     for statement in body.split(";"):
@@ -48,8 +72,8 @@ def read_netlist(text):
         pins = {}
         for pin, net in re.findall(rf"\.(\w+)\s*\(\s*({IDENTIFIER})?\s*\)", pin_text):
             pins[pin] = net
-        if not pins:
-            raise ValueError(f"instance {name} has no pin")
+        if not pins and pin_text.strip():
+            raise ValueError(f"cannot read the pins of instance {name}")
         instances.append((cell, name, pins))
     return top, ports, instances
 
@@ -75,6 +99,8 @@ def write_spice(top, ports, instances, kit):
         extra = set(pins) - set(order)
         if extra:
             raise ValueError(f"{name}: pins {sorted(extra)} are not on {cell}")
+        if not pins and any(pin not in POWER for pin in order):
+            raise ValueError(f"instance {name} of {cell} has no pin")
         nodes = []
         for pin in order:
             if pin in POWER:

@@ -51,6 +51,9 @@ python3 -m unittest tests/power/test_logic_power.py; record power_script $?
 echo "running the kit-cell netlist writer's tests"
 python3 -m unittest tests/netlist/test_cells_spice.py; record cells_spice $?
 
+echo "running the flow figures reader's tests"
+python3 -m unittest tests/flow/test_flow_figures.py; record flow_figures $?
+
 echo "running the coupling lumping's tests"
 python3 -m unittest tests/extract/test_lump_couplings.py; record lump_couplings $?
 

@@ -53,9 +53,11 @@ def logic_watts(root, folder, corner):
     if corner not in LIBERTY:
         raise KeyError(f"no Liberty for corner {corner}")
     liberty = LIBERTY[corner]
-    netlist = root / "build/logic/batrel_pins.synth.v"
-    if not netlist.exists():
-        raise FileNotFoundError(f"{netlist} is missing; run make first")
+    netlist = root / "build/flow/batrel_pins.routed.v"
+    parasitics = root / "build/flow/results/sky130hd/batrel_pins/base/6_final.spef"
+    for path in (netlist, parasitics):
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; run make first")
 
     # gate-level activity over the same 2.6 us
     models = KIT / "verilog"
@@ -71,6 +73,8 @@ def logic_watts(root, folder, corner):
         f"read_verilog {netlist}",
         "link_design batrel_pins",
         "create_clock -name lclk -period 62.5 [get_ports {in_bits[0]}]",
+        "set_propagated_clock [all_clocks]",
+        f"read_spef {parasitics}",
         "read_vcd -scope tb_activity/dut activity.vcd",
         "report_power",
         ""]))
