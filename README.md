@@ -37,7 +37,7 @@ The sampling array is drawn (`make layout`, `scripts/sc_array_layout.py`) and si
 | cmfb_settling, output common mode within 10 mV after enable (ns) | at most 1,000 | 713.9 | 715.1 | 710.7 | schematic |
 | bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.2 | 75.7 | 46.9 | schematic |
 | test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | schematic |
-| active_power, receiver running, one symbol from 1.6 us after enable (mW) | at most 3.4 | 1.45 | | | extracted array |
+| active_power, receiver running, one symbol from 1.6 us after enable (mW) | at most 3.4 | 1.73 with the routed logic (`signoff sim`, this landing), 1.45 with the plain synthesis | | | extracted array |
 | powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 0.55 | | | extracted array |
 
 The receiver bench places each corner's symbol edges from its first window, so that the window's guard slot takes the last sample before the edge and its first integrated slot the first sample after it, and prints that offset (first_window_offset = -1 at tt, ss and ff). It reads each bit at dclk's rising edge and counts a lost, repeated or extra bit as an error. The integrator's level at the end of each window, where the slicer stops tracking it, is at least 723, 677 and 702 mV for a 1 at tt, ss and ff, at most 14.2, 30.2 and 11.8 mV for a 0, against thresholds (th_p - th_n) of 112.5, 107.1 and 118.7 mV. Lock did not rise within the 10 us.
@@ -64,7 +64,7 @@ The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV, so the four bits h
 | slicer trim code | 16 | 26 | 23 | 9 | 29 | 27 | 16 | 20 | 15 |
 | correct bits of 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
 
-The active power is 1.170 mW from the receiver on transistors (650 uA, the logic's output drivers included) and 0.280 mW from the logic, whose share is OpenSTA's report_power on the synthesised sky130_fd_sc_hd netlist with the switching activity of a 2.6 us gate-level run in Icarus. In power-down each block's supply runs through its own 1 Ohm sense resistor, and the logic is a copy as kit cells on the receiver's own input nodes.
+The active power is 1.170 mW from the receiver on transistors (650 uA, the logic's output drivers included) and 0.557 mW from the logic, 1.727 mW in all (`signoff sim signoff/batrel.toml power --corner tt` at this landing, extracted array). The logic's share is OpenSTA's report_power on the routed netlist with its extracted wires and the switching activity of a 2.6 us gate-level run in Icarus. The clock tree takes 0.261 mW of it, and the registers 0.249 mW. The same activity run and report_power on the plain Yosys synthesis of this logic, which has no clock tree and no wires, gave 0.282 mW, and the whole CI run at 44630c4 read 0.280 mW there. In power-down each block's supply runs through its own 1 Ohm sense resistor, and the logic is a copy as kit cells on the receiver's own input nodes.
 
 | Block | Power-down current at tt and 70 C (uA) |
 |---|---|
@@ -133,6 +133,18 @@ The 40 sampling capacitors sit in two mirrored columns inside a ring of 48 dummi
 
 The preamp lines carry 202 and 206 fF of drawn wiring against the 30 fF that the schematic estimated, so the preamp's load capacitor was reduced to keep its gain at 20 MHz above 12 dB, and the carrier phases were fitted again.
 
+### The routed logic
+
+`make flow` runs the logic (top batrel_pins) through the kit's stock OpenROAD flow (ORFS, platform sky130hd) from the SystemVerilog to a routed and filled layout in `build/flow`, with `flow/run_flow.sh`, `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs timing at two corners at once. The slow one is ss at -40 C and 1.60 V, which leaves 0.43 ns less setup slack on the routed logic than ss at 100 C, and the fast one is ff at -40 C and 1.95 V, the kit's views just outside the specification's 1.7 to 1.9 V and 0 to 70 C. Cells and wires, clock and data, carry a 5% derate early and late. The clock has 0.2 ns of setup and 0.05 ns of hold uncertainty, and the repair aims 0.2 ns beyond setup and 0.15 ns beyond hold. Each output must settle 4 ns after the lclk edge that launches it, clock tree included, and the comparator inputs arrive half a period after lclk rises. A hook in the flow's final report writes each corner's worst slack and its setup, hold, slew, capacitance and fanout violations after extraction, and the bench `logic_flow` reads that report with the router's DRC report.
+
+| Row, figure of the routed logic (`make flow` at this landing) | Limit | Slow corner | Fast corner |
+|---|---|---|---|
+| logic_setup_slack, worst setup slack (ns) | at least 0 | 0.794, on out_high[17] (trim[4]) | 3.043 |
+| logic_hold_slack, worst hold slack (ns) | at least 0 | 0.586 | 0.154 |
+| logic_route, DRC violations of the detailed route, and setup, hold, slew, capacitance and fanout violations at both corners | at most 0 | 0 | 0 |
+
+The layout is 262 by 262 um with 3,447 cells, 864 of them taps and none a decap, at 36% of the core. It holds 370 registers, 60 clock buffers, 26 clock inverters and 143 buffers that timing repair added. The kit's Liberty sets no fanout limit and the constraints add none, so the fanout count has nothing to find. The power and power-down benches take the routed netlist with its taps (`build/flow/batrel_pins.routed.v`) and, for power, its extracted wires (SPEF). The fill cells hold no device and are left out.
+
 The block benches print their own figures, judged by rows of the project's own in the same run.
 
 | Figure | Limit | tt | ss | ff | Source |
@@ -160,7 +172,7 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 
 ## Running it
 
-You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA as `sta`, make, g++, python3), a Python with the klayout module as `$PYTHON_EXE`, the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic, the pin-order test library, the logic's sky130_fd_sc_hd netlist (Verilog for power, kit-cell SPICE for the power-down bench), the array's layout and its extracted netlist with
+You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA as `sta`, OpenROAD, KLayout, make, g++, python3), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the klayout module as `$PYTHON_EXE`, the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic, the pin-order test library, the routed logic (Verilog for power, kit-cell SPICE for the power-down bench), the array's layout and its extracted netlist with
 
     make all
 
@@ -170,7 +182,7 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
 `signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search SEARCH_ARGS=FILE` and `make ber` run the model's longer records (see above). `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
 
-The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script and the bit error table against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Two of its twelve cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, are listed misses, because tracking does not follow them. The sign-off runs also plant three faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch.
+The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the flow figures reader, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script and the bit error table against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Two of its twelve cases, a one-sample and a two-sample step of the symbol timing to an earlier phase, are listed misses, because tracking does not follow them. The sign-off runs also plant three faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch.
 
 ## Benches and CPU time
 
@@ -197,6 +209,7 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 | slicer | slicer flip point against the threshold taps, before and after a trim search, at reltol=1e-4 | tt ss ff | 18 to 20 s |
 | slicer_memory | slicer deciding 20 mV from the threshold a window after a full-scale 1 and after a full-scale 0, with the top-plate residue | tt ss ff | 13 to 15 s |
 | sc_array_pair | extracted array alone: bus P by AC, one pair written and shared (`signoff/sc_array.toml`) | tt ss ff | about 52 CPU s |
+| logic_flow | reads the final reports of `make flow`, which runs once in `make all` | once, at the flow's own slow and fast corners (no_corners) | 1.2 s; the flow 428.9 s user and 15.3 s system CPU, 259 s wall on 2 cores |
 | slicer_ramp | bias, clock generator, slicer and co-simulated logic on a quasi-static 1 ms ramp with pd low, then after a pd release, 0.25 ns steps (run with `signoff sim`, not in the whole run) | tt ss ff | about 7.7 CPU min |
 
 The receiver decks solve by KLU (`.option klu`). Against ngspice's default Sparse 1.3 on the receiver deck at tt, ss and ff, KLU gave every decision the same and every end-of-window level within 3.7 mV in 0.7 of the time (runs `out_sparse` and `out_klu`, schematic). They run at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, and by Gear's method. With the trapezoidal rule at that tolerance, ngspice took 0.5 ns steps through a comparator's regeneration and flipped decided latches at ff. At ff with mismatch (seed 2), Gear's method at xtrtol=7 and the trapezoidal rule at the default tolerance agreed on every decision, on the trim codes within 2 and on the end-of-window levels within 7 mV of 186 mV (runs `mmgear_ff` and `mmtight_ff`). An earlier comparison at tt with the trapezoidal rule, against a run at `.tran 0.1n` with ngspice's defaults, read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low. Note that a comparison with the model within 10% must allow for such differences.
