@@ -9,7 +9,7 @@ Batrel power-down current
 .include ../circuits/receiver.spice
 .include $ROOT/build/logic/batrel_pins.cells.spice
 
-* KLU reaches the operating point of the 2,103 cells in minutes where Sparse 1.3 did not
+* KLU reaches the operating point of the routed logic's 2,583 cells in minutes where Sparse 1.3 did not
 .option klu
 
 * split the supply by block, 1 Ohm a block

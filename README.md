@@ -79,6 +79,8 @@ The active power is 1.170 mW from the receiver on transistors (650 uA, the logic
 | bias, preamp and integrator | under 0.006 each |
 | total (pd_ua) | 0.555 |
 
+The table comes from the CI run at 44630c4 with the plain synthesis. With the routed logic and its taps, the same bench reads 0.026 uA for the logic as kit cells and 0.554 uA in all (`signoff sim signoff/batrel.toml powerdown --corner tt` at this landing, 607 CPU s).
+
 ### The real-number model
 
 `model/batrel_model.sv` models the analog path from the pins to the logic's inputs, and the product logic runs unchanged beside it in Icarus (`benches/model/tb_model.sv`). The preamp is H(s) = G (s/wh)/(1 + s/wh) 1/(1 + s/wl) exp(-s tau) from the pins to a sampling unit's capacitors, split into two first-order modes, so a carrier flip and white noise at the pins are both followed exactly between samples. The array holds each written unit's sample, and the units that the logic selects share on bus P with the gain that the block run measured. The sign comparator decides bus P against its flip point with its noise, the chopper turns the integrator's step g (|d| + r s) + o by that decision, and the slicer compares the held integrator against the threshold and its trimmed flip point, so the logic's own auto-zero search runs on it. The stimulus (`model/batrel_source.sv`) is the rig's: DPSK on the carrier, the interferer, seeded white noise of one-sided density N0 on rf_p - rf_n, and a clock offset in ppm.
