@@ -145,7 +145,7 @@ The preamp lines carry 202 and 206 fF of drawn wiring against the 30 fF that the
 | logic_hold_slack, worst hold slack (ns) | at least 0 | 0.586 | 0.154 |
 | logic_route, DRC violations of the detailed route, and setup, hold, slew, capacitance and fanout violations at both corners | at most 0 | 0 | 0 |
 
-The layout is 262 by 262 um with 3,447 cells, 864 of them taps and none a decap, at 36% of the core. It holds 370 registers, 60 clock buffers, 26 clock inverters and 143 buffers that timing repair added. The kit's Liberty sets no fanout limit and the constraints add none, so the fanout count has nothing to find. The power and power-down benches take the routed netlist with its taps (`build/flow/batrel_pins.routed.v`) and, for power, its extracted wires (SPEF). The fill cells hold no device and are left out.
+The layout is 262 by 262 um with 3,447 cells, 864 of them taps and none a decap, at 36% of the core. It holds 370 registers, 60 clock buffers, 26 clock inverters and 143 buffers that timing repair added. The kit's Liberty sets no fanout limit and the constraints add none, so the fanout count has nothing to find. The flow's KLayout DRC deck for sky130hd, run once on the GDS outside CI (43 CPU s), found no violation. The power and power-down benches take the routed netlist with its taps (`build/flow/batrel_pins.routed.v`) and, for power, its extracted wires (SPEF). The fill cells hold no device and are left out. The flow took 428.9 s of user and 15.3 s of system CPU time on 2 cores (259 s wall). The router's pin access runs once for global and once for detailed routing, about 80 CPU s each, and detailed routing takes about 180 CPU s more. A denser core (40% utilisation and 0.60 placement density against 30% and 0.45) took 9% more, one core in place of two spent no less on pin access, and less global-routing capacity on met1 saved 2%. With 0.2 ns of hold uncertainty, hold repair added 458 buffers and the flow took 14% more.
 
 The block benches print their own figures, judged by rows of the project's own in the same run.
 
