@@ -1,6 +1,6 @@
 Batrel power-down current
 * pd stays high with the clock running at the pin. The receiver runs its logic through d_cosim,
-* and a copy of the logic as kit cells sits on the same input nodes with a supply of its own.
+* and a copy of the routed logic as kit cells sits on the same input nodes with a supply of its own.
 * Each receiver block draws its supply through a sense resistor of its own.
 
 .param data_mv = 100
@@ -9,7 +9,7 @@ Batrel power-down current
 .include ../circuits/receiver.spice
 .include $ROOT/build/logic/batrel_pins.cells.spice
 
-* KLU reaches the operating point of the 2,103 cells in minutes where Sparse 1.3 did not
+* KLU reaches the operating point of the routed logic's 2,583 cells in minutes where Sparse 1.3 did not
 .option klu
 
 * split the supply by block, 1 Ohm a block
