@@ -182,9 +182,9 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
    * - worst setup and hold slack of the routed logic, 5% derate (ns)
      - at least 0
      -
-     - 0.794, 0.586 (ss -40 C 1.6 V)
-     - 3.043, 0.154 (ff -40 C 1.95 V)
-     - ``make flow`` at commit 5ebe889
+     - 0.731, 0.615 (ss -40 C 1.6 V)
+     - 3.029, 0.164 (ff -40 C 1.95 V)
+     - ``make flow`` at commit c475fb0
    * - route DRC and timing violations of the routed logic
      - 0
      -

@@ -145,13 +145,13 @@ The preamp lines carry 202 and 206 fF of drawn wiring against the 30 fF that the
 
 `make flow` runs the logic (top batrel_pins) through the kit's stock OpenROAD flow (ORFS, platform sky130hd) from the SystemVerilog to a routed and filled layout in `build/flow`, with `flow/run_flow.sh`, `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs timing at two corners at once. The slow one is ss at -40 C and 1.60 V, which leaves 0.43 ns less setup slack on the routed logic than ss at 100 C, and the fast one is ff at -40 C and 1.95 V, the kit's views just outside the specification's 1.7 to 1.9 V and 0 to 70 C. Cells and wires, clock and data, carry a 5% derate early and late. The clock has 0.2 ns of setup and 0.05 ns of hold uncertainty, and the repair aims 0.2 ns beyond setup and 0.15 ns beyond hold. Each output must settle 4 ns after the lclk edge that launches it, clock tree included, and the comparator inputs arrive half a period after lclk rises. A hook in the flow's final report writes each corner's worst slack and its setup, hold, slew, capacitance and fanout violations after extraction, and the bench `logic_flow` reads that report with the router's DRC report.
 
-| Row, figure of the routed logic (`make flow` at this landing) | Limit | Slow corner | Fast corner |
+| Row, figure of the routed logic (`make flow` and `signoff sim signoff/batrel.toml logic_flow` at commit c475fb0) | Limit | Slow corner | Fast corner |
 |---|---|---|---|
-| logic_setup_slack, worst setup slack (ns) | at least 0 | 0.794, on out_high[17] (trim[4]) | 3.043 |
-| logic_hold_slack, worst hold slack (ns) | at least 0 | 0.586 | 0.154 |
+| logic_setup_slack, worst setup slack (ns) | at least 0 | 0.731 | 3.029 |
+| logic_hold_slack, worst hold slack (ns) | at least 0 | 0.615 | 0.164 |
 | logic_route, DRC violations of the detailed route, and setup, hold, slew, capacitance and fanout violations at both corners | at most 0 | 0 | 0 |
 
-The layout is 262 by 262 um with 3,447 cells, 864 of them taps and none a decap, at 36% of the core. It holds 370 registers, 60 clock buffers, 26 clock inverters and 143 buffers that timing repair added. The kit's Liberty sets no fanout limit and the constraints add none, so the fanout count has nothing to find. The flow's KLayout DRC deck for sky130hd, run once on the GDS outside CI (43 CPU s), found no violation. The power and power-down benches take the routed netlist with its taps (`build/flow/batrel_pins.routed.v`) and, for power, its extracted wires (SPEF). The fill cells hold no device and are left out. The flow took 428.9 s of user and 15.3 s of system CPU time on 2 cores (259 s wall). The router's pin access runs once for global and once for detailed routing, about 80 CPU s each, and detailed routing takes about 180 CPU s more. A denser core (40% utilisation and 0.60 placement density against 30% and 0.45) took 9% more, one core in place of two spent no less on pin access, and less global-routing capacity on met1 saved 2%. With 0.2 ns of hold uncertainty, hold repair added 458 buffers and the flow took 14% more.
+On the logic before the lean tracking (commit 5ebe889) the worst setup slack was 0.794 ns at the slow corner, on the output out_high[17] (trim[4]) against its 4 ns budget, and the worst hold slack 0.154 ns at the fast corner. In that run the layout is 262 by 262 um with 3,447 cells, 864 of them taps and none a decap, at 36% of the core. It holds 370 registers, 60 clock buffers, 26 clock inverters and 143 buffers that timing repair added. The kit's Liberty sets no fanout limit and the constraints add none, so the fanout count has nothing to find. The flow's KLayout DRC deck for sky130hd, run once on the GDS outside CI (43 CPU s), found no violation. The power and power-down benches take the routed netlist with its taps (`build/flow/batrel_pins.routed.v`) and, for power, its extracted wires (SPEF). The fill cells hold no device and are left out. The flow took 428.9 s of user and 15.3 s of system CPU time on 2 cores (259 s wall), and 474.0 and 15.2 s (283 s wall) at commit c475fb0. The router's pin access runs once for global and once for detailed routing, about 80 CPU s each, and detailed routing takes about 180 CPU s more. A denser core (40% utilisation and 0.60 placement density against 30% and 0.45) took 9% more, one core in place of two spent no less on pin access, and less global-routing capacity on met1 saved 2%. With 0.2 ns of hold uncertainty, hold repair added 458 buffers and the flow took 14% more.
 
 The block benches print their own figures, judged by rows of the project's own in the same run.
 
