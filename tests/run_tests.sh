@@ -63,5 +63,7 @@ python3 -m unittest tests/model/test_ber_table.py; record ber_table $?
 echo "running the model parameter script's tests"
 python3 -m unittest tests/model/test_parameters.py; record model_parameters $?
 
+echo "running the record writer's tests"; python3 -m unittest tests/records/test_write_results.py; record record_writer $?
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
