@@ -72,5 +72,7 @@ python3 -m unittest tests/plots/test_datasheet_plots.py; record datasheet_plots 
 echo "running the model parameter script's tests"
 python3 -m unittest tests/model/test_parameters.py; record model_parameters $?
 
+echo "running the record writer's tests"; python3 -m unittest tests/records/test_write_results.py; record record_writer $?
+
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
