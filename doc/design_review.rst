@@ -18,8 +18,8 @@ Review of the plan
    * - DR1
      - high
      - A window one sample early took a flipped carrier peak of the next symbol into a 0, which passed the threshold at 100 mV. Guard samples at both ends of the window are compared but dumped to vcm.
-     - Guards built in the logic and the chopper. The receiver runs with the window one sample early at tt, ss and ff, and prints first_window_offset (-1). The early and late sweep at ss and ff is open.
-     - ``receiver`` bench (window one sample early, every corner). Make target for early and late at 0 and 45 degrees: open.
+     - Met. Guards built in the logic and the chopper. The receiver runs with the window one sample early at tt, ss and ff, and prints first_window_offset (-1). With the first window one sample early and one sample late and the carrier at 0 and 45 degrees from the zero-crossing placement, the receiver read 8 of 8 bits at 100 mV in all eight runs at ss and ff, with a least margin of 76.9 mV against the 107.1 mV threshold (ss, early, 0 degrees), on the extracted array (``make window-offset`` at commit d1add49, ``records/window_offset.txt``).
+     - ``receiver`` bench (window one sample early, every corner). ``make window-offset``.
    * - DR2
      - high
      - The first edge search tied over four phases and locked blind. Whole windows are scored, the plateau centre is taken less a correction, lock needs evidence and a margin, and a leak lets the window track after lock.
@@ -29,7 +29,7 @@ Review of the plan
      - high
      - The logic was reset by the pd pin alone, so a supply ramp with pd low never reset it, and a pd edge near a clock edge split the counters. The reset is pd or not ready, through a two-flop synchroniser on the gated clock, and every array pointer comes from one counter.
      - Built. The logic bench's reset cases, pd low from time zero and ready pulled low for 500 ns in a run, leave no output unknown after reset and every output at rest while in reset (``logic_bench``, row logic_reset, 0 unknown outputs).
-     - ``bias_start`` case B (supply ramp with pd low). ``logic_bench`` reset cases. The 16-point pd release: ``make startup-phase``.
+     - ``bias_start`` case B (supply ramp with pd low). ``logic_bench`` reset cases. ``make startup-phase``: pd released at 16 points over one clock period at tt, with no pointer error in any run (every written and read period checked, first integration at 1,644 to 1,707 ns, ``records/startup_phase.txt``, commit d1add49, extracted array).
    * - DR4
      - high
      - The plan's CPU estimate assumed a quarter of the real time points. A 1 us slice is timed first, and long runs become make targets.
