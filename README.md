@@ -127,6 +127,16 @@ The logic bench (`benches/logic/tb_logic.sv`, run by `benches/logic/run_logic_be
 
 Its 32 cases are PRBS from 6 edge positions at 0, 22.5 and 45 degrees, 0011 pairs with no preamble from 4 edges at 0 and 45 degrees, an idle carrier then data, a single transition, 1,000 zeros at 26 dB Eb/N0 after lock then data, a 200 ppm clock offset over 1,000 bits, and the two reset cases. A case that fails with the landed logic stays in the bench as a listed miss (`tests/cases/logic_bench.misses`, each with the failure seen), is printed as one, and is left out of logic_bench.failures. A listed case that passes counts as a failure, so the list stays true. `signoff sim signoff/batrel.toml logic_bench` at commit 8eaa056 made 302,255 checks with 0 failures and 0 unknown outputs, and listed 10 misses: windows 2 to 3 samples late after the lock decision (4 PRBS cases), 0011 data with no preamble locking late or 2 samples late (3 cases), lock on the idle carrier, windows 2 samples late for 254 of 999 windows at 200 ppm, and a lock again 26 symbols after ready rose. These stand in `signoff/pending` (logic_bench_misses, search_idle_lock, review_case_1, search_window_error).
 
+### Longer records
+
+Records too long for CI are make targets whose results are committed under `records/`, each with the commit that made it. They run the whole receiver (or the array path) on transistors with the array as extracted and the other blocks as schematics.
+
+| Target | Design review | What it runs | Result | CPU |
+|---|---|---|---|---|
+| `make window-offset` | DR1 | receiver at 100 mV with the first window one sample early and one late, carrier 0 and 45 degrees from the zero-crossing placement, ss and ff | 8 of 8 bits in all 8 runs, least margin 76.9 mV against 107.1 mV (ss, early, 0 degrees), commit d1add49 | 13 to 16 min a run |
+| `make startup-phase` | DR3 | receiver at tt with pd released at 16 points over one clock period | no pointer error in any run, commit d1add49 | 3.7 to 4.8 min a run |
+| `make search-lock` | R13 | receiver at tt from enable through an alternating preamble until lock, then data, at 300 mV | lock after 9.41 symbols, 12 of 12 bits after lock, first window after lock at offset -1, commit ef4e2ce | 43.9 min |
+
 ### The drawn array
 
 ![sc_array layout](doc/sc_array_layout.png)
@@ -229,6 +239,7 @@ The receiver configuration moves the extracted array's couplings under 0.1 fF to
 
 - `doc/datasheet.rst`: what a designer needs to drop Batrel into a chip, with its performance table and main curves.
 - `doc/integrator.png`, `doc/lock_time.png` and `doc/lock_time.txt`: the datasheet's integrator and lock-time curves, made by `make plots`.
+- `records/`: the longer records above, each results file with its deck and configuration.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
 - `doc/sc_array_layout.png`: the drawn array, made by `make layout-png`.
 - `doc/ber.txt` and `doc/ber.png`: the model's bit error rate against Eb/N0 at ss, made by `make ber`.
