@@ -143,6 +143,12 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 22.85
      -
      - model, bench model in ``make plots`` at commit 569cd8d
+   * - lock from enable on transistors, 300 mV, alternating preamble, and bits read after lock
+     -
+     - 9.41 symbols, 12 of 12
+     -
+     -
+     - extracted array, ``make search-lock`` at commit ef4e2ce
    * - fewest correct bits of 1,000 after lock over the same 48 runs
      - 1,000
      -
