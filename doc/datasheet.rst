@@ -127,16 +127,16 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - extracted array
    * - active power, receiver running, logic from its routed netlist (mW)
      - at most 3.4
-     - 1.73
+     - 1.72
      -
      -
-     - extracted array, ``signoff sim`` of power at commit 5ebe889
+     - extracted array, CI at commit 32c58dc
    * - power-down current, clock running, 70 C (uA)
      - at most 2
-     - 0.55
+     - 0.56
      -
      -
-     - extracted array, the same commit
+     - extracted array, CI at commit 32c58dc
    * - slowest lock over 16 edge positions and 3 carrier phases (symbols)
      - at most 24
      -
@@ -160,25 +160,25 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 8.92
      -
      -
-     - model and extracted array, CI at commit 33165a3
+     - model and extracted array, CI at commit 32c58dc
    * - fewest correct bits of 1,000 with the interferer at +18 dB (stretch)
      - 1,000
      -
      - 1,000
      -
-     - model, CI at commit 33165a3
+     - model, CI at commit 32c58dc
    * - correct bits of 100,000 at 16 dB Eb/N0 at the pins (stretch)
      - 100,000
      -
-     - 54,076
+     - 54,368
      -
-     - model, CI at commit 33165a3
+     - model, CI at commit 32c58dc
    * - logic bench failures in 22 cases, with 10 listed misses, and its checks
      - 0, at least 100
      - 0 in 302,255
      -
      -
-     - model at ss parameters, ``signoff sim`` of logic_bench at commit 8eaa056
+     - model at ss parameters, CI at commit 32c58dc
    * - logic outputs unknown after reset
      - 0
      - 0
@@ -190,7 +190,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      -
      - 0.731, 0.615 (ss -40 C 1.6 V)
      - 3.029, 0.164 (ff -40 C 1.95 V)
-     - ``make flow`` at commit c475fb0
+     - ``make flow`` in the CI at commit 32c58dc
    * - route DRC and timing violations of the routed logic
      - 0
      -
@@ -198,7 +198,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 0
      - the same run
 
-The model runs use the product logic unchanged beside a real-number model of the analog path, whose parameters come from block simulations at the same corner in the same run. The interferer and noise rows were made with the previous tracking rule, which moves the window only after lock.
+The model runs use the product logic unchanged beside a real-number model of the analog path, whose parameters come from block simulations at the same corner in the same run.
 
 Rows not met
 ------------
@@ -227,7 +227,7 @@ These rows of the specification are not met yet. They stand in ``signoff/pending
      - schematic
    * - correct bits of 100,000 at 16 dB Eb/N0 (stretch)
      - 100,000
-     - 54,076 at ss, expected to stay unmet
+     - 54,368 at ss, expected to stay unmet
      - model
 
 The search does not always hold the window within one sample of the symbol edge after lock: 40 of 48 model lock runs at ss do (``doc/lock_time.txt``), and the logic bench lists 10 of its 32 cases as misses (late windows after some lock decisions, late lock on 0011 data with no preamble, lock on an idle carrier, and a late lock again after ready falls). Every bit is read correctly in the lock runs. Until the search is mended, you must not rely on lock staying low on an idle carrier.
