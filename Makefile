@@ -149,15 +149,15 @@ define record
 	@test "$$(cat $(RECORDS_OUT)/$(1)/record_status.txt 2>/dev/null)" = 0 || { echo "$(2): some runs could not run"; exit 1; }
 endef
 
-# DR1: the receiver with its first window one sample early and late, at ss and ff, about 2.5 CPU hours
+# DR1: the receiver with its first window one sample early and late, at ss and ff, about 2 CPU hours
 window-offset: all
 	$(call record,window_offset,window-offset)
 
-# DR3: pd released at 16 points of a clock period at tt, about 1 CPU hour
+# DR3: pd released at 16 points of a clock period at tt, about 70 CPU minutes
 startup-phase: all
 	$(call record,startup_phase,startup-phase)
 
-# DR6: 30 mismatch samples of the array, integrator and sign comparator at ff, about 2 CPU hours
+# DR6: 30 mismatch samples of the array, integrator and sign comparator at ff, about 2.5 CPU hours
 array-mismatch: all
 	$(call record,array_mismatch,array-mismatch,--corner ff --samples 30 --total $(RECORDS_OUT)/array_mismatch/time.txt,30)
 

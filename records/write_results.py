@@ -273,7 +273,7 @@ def write_mismatch(args, out):
                  "| carrier off zero crossings (deg) | ngspice analysis (min) |")
     lines.append("|---|---|---|---|---|---|---|---|")
     verdicts = []
-    folder = Path(args.runs) / "spec" / args.bench
+    folder = Path(args.runs) / "runs" / "spec" / args.bench
     for sample in range(1, args.samples + 1):
         path = sample_log(folder, args.corner, sample)
         if path is None:

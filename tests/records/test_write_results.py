@@ -263,7 +263,7 @@ class Mismatch(unittest.TestCase):
 
     def write_samples(self, folder, levels):
         for sample, (zero, one) in enumerate(levels, 1):
-            path = folder / "spec" / "array_mismatch" / f"ff_sample_{sample}"
+            path = folder / "runs" / "spec" / "array_mismatch" / f"ff_sample_{sample}"
             path.mkdir(parents=True)
             (path / "run.log").write_text(MISMATCH.format(zero=zero, one=one))
 
@@ -295,7 +295,7 @@ class Mismatch(unittest.TestCase):
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
             self.write_samples(folder, [(10.0, 250.0), (30.0, 200.0)])
-            (folder / "spec" / "array_mismatch" / "ff_sample_3").mkdir()
+            (folder / "runs" / "spec" / "array_mismatch" / "ff_sample_3").mkdir()
             status, text = self.run_writer(folder, 3)
             self.assertIn("verdict sample 3: not run", text)
             self.assertIn("0 failing cases\n1 case not run: sample 3", text)
@@ -304,7 +304,7 @@ class Mismatch(unittest.TestCase):
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
             self.write_samples(folder, [(10.0, 250.0), (30.0, 200.0)])
-            (folder / "spec" / "array_mismatch" / "ff_sample_2" / "run.log").write_text("ngspice stopped\n")
+            (folder / "runs" / "spec" / "array_mismatch" / "ff_sample_2" / "run.log").write_text("ngspice stopped\n")
             status, text = self.run_writer(folder, 2)
             self.assertIn("verdict sample 2: FAILS: the run gave no result", text)
             self.assertIn("1 failing case: sample 2", text)
