@@ -55,8 +55,9 @@ $(BUILD)/layout/sc_array.gds: scripts/sc_array_layout.py
 	$(PYTHON_EXE) $< $@
 
 # the array as extracted for the receiver benches, with its smallest couplings moved to ground
-# Couplings under 0.1 fF are 5,126 of the 8,087 capacitors and 1.9% of the capacitance, and moving
-# them cut the receiver's CPU time by a quarter. Every coupling of bus P stays.
+# The script moves 4,862 of the 8,070 extracted capacitors. On an earlier drawing of the array the
+# couplings under 0.1 fF held 1.9% of the capacitance, and moving them cut the receiver's CPU time
+# by a quarter. Every coupling of bus P stays.
 extract: $(BUILD)/extracted/sc_array.lumped.spice
 
 $(BUILD)/extracted/sc_array.lumped.spice: $(BUILD)/layout/sc_array.gds scripts/lump_couplings.py circuits/sc_array.spice circuits/sc_unit.spice circuits/driver.spice
