@@ -44,7 +44,7 @@ Review of the plan
      - medium
      - Bus P keeps the OTA offset through every chopper reversal, which lowers the 1 level. The OTA offset is held to 3 mV (3 sigma) by area and Cp to 60 fF.
      - Sized, and measured on the schematic. The ``mismatch`` bench prints the 0 and 1 levels, the threshold and both margins for each seed. The OTA's input offset, read in reset with ten mismatch samples in the ``cmfb`` bench, stays within 1.4 mV in nine samples and reaches -3.95 mV at tt in the tenth, so 3 mV at 3 sigma is not met (row ota_offset, pending). Bus P measures 53.7, 55.8 and 51.7 fF a side at tt, ss and ff by AC (``bus_cap``, row bus_p_capacitance), against 60 fF, and plate B of the two sharing units adds about 8 fF more by estimate.
-     - ``mismatch`` bench (row weak_input_mismatch), ``cmfb`` (row ota_offset), ``bus_cap`` (row bus_p_capacitance). The 30-sample make target: open.
+     - ``mismatch`` bench (row weak_input_mismatch), ``cmfb`` (row ota_offset), ``bus_cap`` (row bus_p_capacitance). ``make array-mismatch``: 30 mismatch samples of the extracted array, sign comparator, chopper and integrator at ff over a 0 and a 1 at 30 mV all hold, with least margins of 93.3 mV on the 0 and 45.8 mV on the 1 (``records/array_mismatch.txt``, commit ea85805). The record runs at ff only, so the ss case of the finding is covered by the ``mismatch`` bench's three seeds alone.
    * - DR7
      - medium
      - The OTA loop was checked only while integrating. ``ota_loop`` reports the least margin of the integrate, hold and reset states.
