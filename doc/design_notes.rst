@@ -181,3 +181,12 @@ Window wandering after lock
 
 Outputs unknown before the first clock
    The reset test first counted every output as unknown in every case. With pd high from time zero, rst_async never rises in simulation, so the registers stay X until the first lclk edge, and the bench looked at the outputs before it. The bench now looks from 1 ns after reset takes hold (a rising rst_async or the first lclk rise with rst_async high), and at every change after that.
+
+Records
+-------
+
+Mismatch samples looked for one folder too high
+   The record writer looked for the 30 mismatch samples of ``make array-mismatch`` one folder above where ``signoff sim`` writes them, so even a complete run would have been written up as 30 samples not run. Its tests had used a made-up folder layout. The writer now reads the runner's runs folder, and its tests use the real layout. The first 30-sample run was also stopped after 24 samples, and ``signoff sim`` removed its folder when stopped, so the record was run again whole (124.8 CPU minutes).
+
+Plot runs in one folder
+   ``make plots`` first ran the agreement and model benches into the same ``signoff sim`` output folder, and the second run emptied the folder before the integrator plot read it. Each run now has its own folder.
