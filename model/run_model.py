@@ -22,13 +22,13 @@ class ModelError(Exception):
 
 
 def read_parameters(path):
-    """The plusargs that the block simulations wrote, one +name=value a line."""
+    """The plusargs that the block simulations wrote, one +name=value a line, # lines skipped."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ModelError(f"no parameter file {path}")
     arguments = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = re.fullmatch(r"\+(\w+)=([-+0-9.eE]+)", line.strip())
         if not match:
@@ -40,8 +40,11 @@ def read_parameters(path):
     return arguments
 
 
-def parse_summary(text):
-    """The numbers of the testbench's summary line, by name."""
+SUMMARY_FIGURES = ("lock_symbols", "counted", "errors", "correct", "window_low", "window_high")
+
+
+def parse_summary(text, required=SUMMARY_FIGURES):
+    """The numbers of the testbench's summary line, by name, each required one present."""
     lines = [line for line in text.splitlines() if line.startswith("summary:")]
     if len(lines) != 1:
         raise ModelError(f"expected one summary line, found {len(lines)}")
@@ -54,7 +57,7 @@ def parse_summary(text):
             values[name] = float(value)
         except ValueError:
             raise ModelError(f"garbled value {value!r} for {name} in the summary line") from None
-    for name in ("lock_symbols", "counted", "errors", "correct", "window_low", "window_high"):
+    for name in required:
         if name not in values:
             raise ModelError(f"the summary line has no {name}")
     return values
@@ -79,10 +82,10 @@ def fewest_correct(cases):
     return min(cases, key=lambda case: case["correct"])
 
 
-def compile_model(folder):
+def compile_model(folder, sources=SOURCES, name="tb_model"):
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "tb_model"
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in SOURCES]
+    binary = folder / name
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / source) for source in sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode or not binary.is_file():
         raise ModelError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")

@@ -4,11 +4,15 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from run_model import ModelError as BenchError  # noqa: E402
+from run_model import compile_model, read_parameters  # noqa: E402
+from run_model import parse_summary as parse_model_summary  # noqa: E402
+
 SOURCES = ["logic/batrel_logic.sv", "model/batrel_source.sv", "model/batrel_model.sv", "benches/logic/tb_logic.sv"]
 PARAMETERS = "tests/cases/logic_bench.args"
 MISSES = "tests/cases/logic_bench.misses"
@@ -16,48 +20,9 @@ PERIOD_NS = 62.5
 CLOCK_START_NS = 13.0
 
 
-class BenchError(Exception):
-    pass
-
-
-def read_parameters(path):
-    """The model's +name=value lines, with # comment lines allowed."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"no parameter file {path}")
-    arguments = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = re.fullmatch(r"\+(\w+)=([-+0-9.eE]+)", line)
-        if not match:
-            raise BenchError(f"{path}:{number}: not a +name=number line: {line!r}")
-        float(match[2])
-        arguments.append(line)
-    if not arguments:
-        raise BenchError(f"{path} holds no parameters")
-    return arguments
-
-
 def parse_summary(text):
     """Checks, failures and unknown outputs from the bench's one summary line."""
-    lines = [line for line in text.splitlines() if line.startswith("summary:")]
-    if len(lines) != 1:
-        raise BenchError(f"expected one summary line, found {len(lines)}")
-    words = lines[0].split()[1:]
-    if len(words) % 2 or not words:
-        raise BenchError(f"garbled summary line: {lines[0]!r}")
-    values = {}
-    for name, value in zip(words[::2], words[1::2]):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise BenchError(f"garbled value {value!r} for {name} in the summary line") from None
-    for name in ("checks", "failures", "unknown_outputs"):
-        if name not in values:
-            raise BenchError(f"the summary line has no {name}")
-    return values
+    return parse_model_summary(text, required=("checks", "failures", "unknown_outputs"))
 
 
 def read_misses(path, names):
@@ -149,16 +114,6 @@ def prbs_bits(count, seed):
     return "".join(bits)
 
 
-def compile_bench(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "tb_logic"
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in SOURCES]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode or not binary.is_file():
-        raise BenchError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
-    return binary
-
-
 def run_case(binary, parameters, settings, log):
     command = ["vvp", "-n", str(binary)] + parameters + [f"+{name}={value}" for name, value in settings.items()]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -179,7 +134,7 @@ def main():
     parameters = read_parameters(arguments.parameters) + [f"+clock_start_ns={CLOCK_START_NS}"]
     listed = cases()
     misses = read_misses(arguments.misses, listed)
-    binary = compile_bench(folder / "logic_bench")
+    binary = compile_model(folder / "logic_bench", SOURCES, "tb_logic")
     results = {}
     for name, settings in listed.items():
         result = run_case(binary, parameters, settings, folder / f"{name}.log")
