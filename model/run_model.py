@@ -13,6 +13,9 @@ SOURCES = ["logic/batrel_logic.sv", "model/batrel_source.sv", "model/batrel_mode
 EDGES = 16
 PERIOD_NS = 62.5
 OFFSETS_DEG = (0.0, 22.5, 45.0)
+QUARTERS = (0.0, 0.25, 0.5, 0.75)
+BETWEEN_OFFSETS_DEG = (0.0, 22.5, 45.0, 67.5)
+LEVELS_MV = (30.0, 100.0)
 SWEEP_DB = (16, 18, 20, 22, 24, 26, 28, 30)
 CLOCK_START_NS = 13.0  # 50% point of the first clk16 edge, which starts at 12.5 ns with a 1 ns rise
 
@@ -82,6 +85,21 @@ def fewest_correct(cases):
     return min(cases, key=lambda case: case["correct"])
 
 
+def bit_errors(case):
+    """Wrong or lost bits after lock, and each bit never read."""
+    if "errors" not in case or "counted" not in case:
+        raise ModelError("a case has no errors or counted figure")
+    if case["counted"] > case["bits"]:
+        raise ModelError(f"a case counted {case['counted']:g} of {case['bits']:g} bits")
+    return case["errors"] + case["bits"] - case["counted"]
+
+
+def total_bit_errors(cases):
+    if not cases:
+        raise ModelError("no cases ran")
+    return sum(bit_errors(case) for case in cases)
+
+
 def compile_model(folder, sources=SOURCES, name="tb_model"):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / name
@@ -100,6 +118,7 @@ def run_case(binary, parameters, settings, log):
         raise ModelError(f"vvp failed ({done.returncode}), see {log}")
     case = parse_summary(done.stdout)
     case["symbols"] = settings["symbols"]
+    case["bits"] = settings["bits"]
     return case
 
 
@@ -110,13 +129,28 @@ def edge_cases(base, extra):
             yield dict(base, edge_ns=edge * PERIOD_NS, carrier_offset_deg=offset, seed=edge + 1, **extra)
 
 
-def run_cases(binary, parameters, cases, folder, label):
+def between_edge_cases(base, extra):
+    """Every grid edge and a quarter, half and three quarters of a sample later, at every carrier offset and level."""
+    for level in LEVELS_MV:
+        for offset in BETWEEN_OFFSETS_DEG:
+            for edge in range(EDGES):
+                for quarter in QUARTERS:
+                    yield dict(base, edge_ns=(edge + quarter) * PERIOD_NS, carrier_offset_deg=offset,
+                               data_mv=level, seed=edge + 1, **extra)
+
+
+def place(settings, level=False):
+    text = f"edge {settings['edge_ns']:g} ns, carrier {settings['carrier_offset_deg']:g} deg"
+    return text + f", {settings['data_mv']:g} mV" if level else text
+
+
+def run_cases(binary, parameters, cases, folder, label, level=False):
     results = []
     for index, settings in enumerate(cases):
         case = run_case(binary, parameters, settings, folder / f"{label}_{index}.log")
         case["settings"] = settings
         results.append(case)
-        print(f"model: {label} edge {settings['edge_ns']:g} ns, carrier {settings['carrier_offset_deg']:g} deg: "
+        print(f"model: {label} {place(settings, level)}: "
               f"lock {case['lock_symbols']:g} symbols, {case['correct']:g} of {case['counted']:g} bits correct, "
               f"window {case['window_low']:g} to {case['window_high']:g} samples", flush=True)
     return results
@@ -149,6 +183,18 @@ def main():
         lock, correct = report_cases(results, "lock")
         print(f"lock_symbols = {lock:.3f}")
         print(f"correct_bits = {correct:.0f}")
+
+        # run short cases between the grid edges
+        print("model: the same between the grid edges, carrier up to 67.5 deg, 30 and 100 mV, 100 bits a run", flush=True)
+        short = dict(base, bits=100, symbols=160)
+        results = run_cases(binary, parameters, list(between_edge_cases(short, {"interferer_db": 12})), folder,
+                            "edges", level=True)
+        slowest = worst_lock(results)
+        wrong = [f"{place(case['settings'], True)}: {bit_errors(case):g}" for case in results if bit_errors(case)]
+        print(f"model: edges slowest lock at {place(slowest['settings'], True)}")
+        print(f"model: edges runs with bit errors: {'; '.join(wrong) or 'none'}")
+        print(f"edges_lock_symbols = {lock_time(slowest, slowest['symbols']):.3f}")
+        print(f"edges_bit_errors = {total_bit_errors(results):.0f}")
     elif arguments.mode == "interferer":
         print("model: interferer at +18 dB, from every edge position", flush=True)
         results = run_cases(binary, parameters, list(edge_cases(base, {"interferer_db": 18})), folder, "interferer")

@@ -69,6 +69,58 @@ class Worst(unittest.TestCase):
             run_model.fewest_correct([])
 
 
+def short(errors, counted, lock=12.0, bits=100):
+    return {"lock_symbols": lock, "errors": errors, "counted": counted, "bits": bits, "symbols": 160, "settings": {}}
+
+
+class BetweenEdges(unittest.TestCase):
+
+    def test_errors_and_missing_bits_add(self):
+        print("model runner: bit errors between the edges, known total")
+        cases = [short(0, 100), short(1, 100), short(2, 97)]
+        self.assertEqual(run_model.total_bit_errors(cases), 6)
+        self.assertEqual(run_model.bit_errors(cases[2]), 5)
+
+    def test_no_lock_counts_every_bit(self):
+        self.assertEqual(run_model.total_bit_errors([short(0, 0, lock=-1.0), short(0, 100)]), 100)
+
+    def test_slowest_short_run_in_both_orders(self):
+        print("model runner: slowest short run, both orders")
+        first, second = short(0, 100, lock=22.9), short(0, 100, lock=33.7)
+        self.assertIs(run_model.worst_lock([first, second]), second)
+        self.assertIs(run_model.worst_lock([second, first]), second)
+        never = short(0, 0, lock=-1.0)
+        self.assertIs(run_model.worst_lock([never, second]), never)
+        self.assertEqual(run_model.lock_time(never, never["symbols"]), 160)
+
+    def test_edges_between_the_grid(self):
+        print("model runner: 512 cases between the grid edges")
+        cases = list(run_model.between_edge_cases({"bits": 100, "symbols": 160}, {"interferer_db": 12}))
+        self.assertEqual(len(cases), 512)
+        seeds = {(case["edge_ns"], case["seed"]) for case in cases}
+        self.assertEqual(len(seeds), 64)
+        self.assertIn((406.25, 7), seeds)
+        self.assertIn((453.125, 8), seeds)
+        self.assertIn((984.375, 16), seeds)
+        places = {(case["carrier_offset_deg"], case["data_mv"]) for case in cases}
+        self.assertEqual(places, {(offset, level) for offset in (0, 22.5, 45, 67.5) for level in (30, 100)})
+        self.assertTrue(all(case["interferer_db"] == 12 and case["bits"] == 100 for case in cases))
+
+    def test_no_cases_fail(self):
+        with self.assertRaises(run_model.ModelError):
+            run_model.total_bit_errors([])
+
+    def test_missing_errors_fail(self):
+        case = short(0, 100)
+        del case["errors"]
+        with self.assertRaises(run_model.ModelError):
+            run_model.total_bit_errors([short(0, 100), case])
+
+    def test_more_bits_than_asked_fail(self):
+        with self.assertRaises(run_model.ModelError):
+            run_model.total_bit_errors([short(3, 100), short(0, 103)])
+
+
 class Parameters(unittest.TestCase):
 
     def write(self, text):
