@@ -4,9 +4,11 @@
 
 module batrel_logic #(
     parameter int INIT_PHASE = 6,       // window start, in sample counts
-    parameter int CORRECTION = 1,       // score peak to symbol edge, in samples
-    parameter int LOCK_SCORE = 40,      // least best score to assert lock
-    parameter int LOCK_MARGIN = 12,     // best score over every phase more than two samples away
+    parameter int CORRECTION = 2,       // score peak to symbol edge, in samples
+    parameter int TRACK_CORRECTION = 1, // single-change score peak to symbol edge, in samples
+    parameter int LOCK_SCORE = 200,     // least best sum of five neighbouring scores to assert lock
+    parameter int LOCK_MARGIN = 40,     // best sum over every sum centred more than FAR samples away
+    parameter int FAR = 3,
     parameter int LOCK_CHANGES = 3,     // bit changes seen at the window phase before lock
     parameter int STEP_CHANGES = 4,     // bit changes between tracking steps
     parameter int LEAN_LIMIT = 64,      // early less late neighbour score that steps the window
@@ -59,19 +61,29 @@ module batrel_logic #(
         return (value >= 6'd18) ? 5'(value - 6'd18) : 5'(value);
     endfunction
 
-    // sign changes m[n] = s[n] xor s[n-2], newest in bit 0
-    logic [31:0] changes;
+    // sign changes m[n] = s[n] xor s[n-2], and runs r[n] = m[n] and m[n-2], newest in bit 0
+    // A lone change comes as often from noise on a zero crossing as from the data, so the scores
+    // count runs, which noise makes only a quarter of the time. The lean keeps single changes,
+    // which mark the edge a sample sooner.
     logic [1:0]  sign_delay;
-    logic [4:0]  count_new, count_old;  // m over the last window and the one before
-    logic signed [5:0] count_step;
+    logic        change_now, run_now;
+    logic [31:0] changes, runs;
+    logic [4:0]  change_new, change_old;  // m over the last window and the one before
+    logic [4:0]  count_new, count_old;    // r over the last window and the one before
+    logic signed [5:0] change_step, count_step;
+    logic [7:0]  change_increment;
     logic [9:0]  score [16];
     logic [3:0]  lock_changes, step_changes;
     logic        scoring;
     logic [7:0]  increment;
     logic signed [11:0] lean;          // window's early neighbour over its late one, once locked
 
+    assign change_now = sign_in ^ sign_delay[1];
+    assign run_now = change_now & changes[1];
+    assign change_step = $signed({1'b0, change_new}) - $signed({1'b0, change_old});
     assign count_step = $signed({1'b0, count_new}) - $signed({1'b0, count_old});
     assign scoring = (valid_count >= 6'd51);
+    assign change_increment = 8'((change_step * change_step) >> 2);
     assign increment = 8'((count_step * count_step) >> 2);
 
     // add a quarter of the squared count step, saturating, with a leak once locked
@@ -81,12 +93,14 @@ module batrel_logic #(
         return (sum > 12'h3ff) ? 10'h3ff : 10'(sum);
     endfunction
 
-    // scan one phase a period for the highest plateau
-    logic [9:0]  scan_top, scan_value, best_score;
+    // scan one phase a period for the highest plateau of the sum of five neighbouring scores
+    // The sum follows the plateau of the run scores, which is about four samples wide.
+    logic [11:0] scan_top, scan_value, best_score;
     logic [3:0]  scan_start, scan_length, scan_distance, best_phase;
     logic        scan_in_run, scan_far_ok, far_ok, scan_extends;
 
-    assign scan_value = score[sample];
+    assign scan_value = 12'(score[sample - 4'd2]) + 12'(score[sample - 4'd1]) + 12'(score[sample])
+                        + 12'(score[sample + 4'd1]) + 12'(score[sample + 4'd2]);
     assign scan_distance = sample - best_phase - 4'(CORRECTION);
     assign scan_extends = (scan_value == scan_top) && scan_in_run;
 
@@ -113,8 +127,8 @@ module batrel_logic #(
             end
 
             // far phases against the last scan's best
-            if (scan_distance > 4'd2 && scan_distance < 4'd14
-                && 11'(scan_value) + 11'(LOCK_MARGIN) > 11'(best_score))
+            if (scan_distance > 4'(FAR) && scan_distance < 4'(16 - FAR)
+                && 13'(scan_value) + 13'(LOCK_MARGIN) > 13'(best_score))
                 scan_far_ok <= 1'b0;
             else if (sample == 4'd0)
                 scan_far_ok <= 1'b1;
@@ -136,8 +150,11 @@ module batrel_logic #(
     // A move to a later phase idles the slots up to the new window's own slot 0, with the
     // integrator held in reset. A move to an earlier phase goes one sample a window, so that the
     // old window's slot 15 becomes the new window's slot 0 and both windows keep every sample.
+    // The lock decision jumps to a target two or more samples earlier as if it were later, so that
+    // lock does not wait for the steps, and gives up the one bit before lock that the idle slots
+    // would have held.
     logic [3:0] target, goal, distance, phase_coming, slot_coming;
-    logic       window_start, lock_now, track_now, later, earlier;
+    logic       window_start, lock_now, track_now, later, earlier, jump;
     logic       waiting, waiting_coming, cut;
     logic       irst_hold, window_full, bit_ready;
     logic       locked, window_locked, bit_locked;
@@ -150,7 +167,7 @@ module batrel_logic #(
         track_now = 1'b0;
         if (window_start && scoring) begin
             if (!locked) begin
-                if (best_score >= 10'(LOCK_SCORE) && lock_changes >= 4'(LOCK_CHANGES) && far_ok) begin
+                if (best_score >= 12'(LOCK_SCORE) && lock_changes >= 4'(LOCK_CHANGES) && far_ok) begin
                     lock_now = 1'b1;
                     goal = best_phase;
                 end
@@ -168,8 +185,9 @@ module batrel_logic #(
         end
 
         distance = goal - phase;
-        later = (distance != 4'd0) && (distance <= 4'd8);
-        earlier = (distance > 4'd8);
+        jump = lock_now && (distance > 4'd8) && (distance != 4'd15);
+        later = (distance != 4'd0) && (distance <= 4'd8 || jump);
+        earlier = (distance > 4'd8) && !jump;
         phase_coming = later ? goal : (earlier ? phase - 4'd1 : phase);
         slot_coming = sample + 4'd1 - phase_coming;
         waiting_coming = later || (waiting && !window_start);
@@ -197,6 +215,9 @@ module batrel_logic #(
             integ <= 1'b0;
             slc <= 1'b0;
             changes <= '0;
+            change_new <= '0;
+            change_old <= '0;
+            runs <= '0;
             sign_delay <= '0;
             count_new <= '0;
             count_old <= '0;
@@ -252,7 +273,7 @@ module batrel_logic #(
                     // slice only a window that integrated from its slot 1
                     if (slot_coming == 4'd1) begin
                         window_full <= (valid_count >= 6'd16) && !waiting_coming;
-                        window_locked <= locked;
+                        window_locked <= locked && (phase_coming == target);
                     end
                     slc <= (slot_coming == 4'd15) && trk && window_full && !waiting_coming;
 
@@ -277,27 +298,33 @@ module batrel_logic #(
                     // a new sign for every compared sample
                     if (valid_count >= 6'd17) begin
                         sign_delay <= {sign_delay[0], sign_in};
-                        changes <= {changes[30:0], sign_in ^ sign_delay[1]};
-                        count_new <= count_new + 5'(sign_in ^ sign_delay[1]) - 5'(changes[15]);
-                        count_old <= count_old + 5'(changes[15]) - 5'(changes[31]);
+                        changes <= {changes[30:0], change_now};
+                        change_new <= change_new + 5'(change_now) - 5'(changes[15]);
+                        change_old <= change_old + 5'(changes[15]) - 5'(changes[31]);
+                        runs <= {runs[30:0], run_now};
+                        count_new <= count_new + 5'(run_now) - 5'(runs[15]);
+                        count_old <= count_old + 5'(runs[15]) - 5'(runs[31]);
                     end
 
                     // score the window that ended two samples ago, which started at this sample count
-                    // The lean compares the windows one sample either side of the score peak that the
-                    // window sits on. They share 14 samples, so their difference keeps little of the
-                    // noise that each score holds. The early side weighs 9/8, because unweighted the
-                    // window settled half a sample after the symbol edge on the model.
+                    // The lean compares the single-change windows one sample either side of their
+                    // peak that the window sits on. They share 14 samples, so their difference keeps
+                    // little of the noise that each holds. The early side weighs 9/8, because
+                    // unweighted the window settled half a sample after the symbol edge on the model.
                     if (scoring) begin
                         score[sample] <= scored_value(score[sample], locked);
-                        if (locked && sample == phase + 4'(CORRECTION) - 4'd1)
-                            lean <= lean + $signed({4'd0, increment}) + $signed({7'd0, increment[7:3]})
+                        if (locked && sample == phase + 4'(TRACK_CORRECTION) - 4'd1)
+                            lean <= lean + $signed({4'd0, change_increment}) + $signed({7'd0, change_increment[7:3]})
                                     - (lean >>> LEAN_LEAK);
-                        else if (locked && sample == phase + 4'(CORRECTION) + 4'd1)
-                            lean <= lean - $signed({4'd0, increment});
-                        if (sample == phase && count_step * count_step >= 16) begin
-                            if (lock_changes != 4'hf) lock_changes <= lock_changes + 4'd1;
-                            if (step_changes != 4'hf) step_changes <= step_changes + 4'd1;
-                        end
+                        else if (locked && sample == phase + 4'(TRACK_CORRECTION) + 4'd1)
+                            lean <= lean - $signed({4'd0, change_increment});
+
+                        // count bit changes at the best phase for lock, and at the window for tracking
+                        if (sample == best_phase + 4'(CORRECTION) && count_step * count_step >= 16
+                            && lock_changes != 4'hf)
+                            lock_changes <= lock_changes + 4'd1;
+                        if (sample == phase && change_step * change_step >= 16 && step_changes != 4'hf)
+                            step_changes <= step_changes + 4'd1;
                     end
 
                     // move the window
@@ -312,9 +339,9 @@ module batrel_logic #(
                     cut <= earlier;
 
                     // bit out, bit clock once for each bit in the middle of the next window
-                    // The lock pin rises with the bit of the first window that began integrating
-                    // after the lock decision, so that no bit read with lock high comes from a
-                    // window placed before it.
+                    // The lock pin rises with the bit of the first window that began integrating on
+                    // its target after the lock decision, so that no bit read with lock high comes
+                    // from a window placed before it.
                     if (slc) begin
                         dout <= slice_in;
                         dclk <= 1'b0;

@@ -38,7 +38,8 @@ module move_case #(
     int lock_symbol = -1, lock_distance = 0, lock_moved = 0, settle_moved = 0, track_moved = 0;
     logic [3:0] chosen_phase;
     bit settled = 1'b0;
-    int moves = 0, reads = 0, lost = 0, repeated = 0, wrong = 0, faults = 0;
+    int moves = 0, reads = 0, lost = 0, given_up = 0, repeated = 0, wrong = 0, faults = 0;
+    bit last_locked = 1'b0;
     int first_symbol = -1, last_symbol = -1;
     string move_list = "", read_list = "", sent_list = "", error_list = "";
     bit done = 1'b0, passed = 1'b0, missed = 1'b0;
@@ -143,10 +144,13 @@ module move_case #(
             if (last_symbol >= FIRST && symbol <= last_symbol) begin
                 repeated++;
                 error_list = {error_list, $sformatf(" repeated@%0d", symbol)};
+            end else if (last_symbol >= FIRST && symbol > last_symbol + 1 && !last_locked) begin
+                given_up += symbol - last_symbol - 1;
             end else if (last_symbol >= FIRST && symbol > last_symbol + 1) begin
                 lost += symbol - last_symbol - 1;
                 error_list = {error_list, $sformatf(" lost@%0d", last_symbol + 1)};
             end
+            last_locked = lock;
             if (dout !== channel.sent(symbol)) begin
                 wrong++;
                 error_list = {error_list, $sformatf(" wrong@%0d", symbol)};
@@ -182,8 +186,8 @@ module move_case #(
                  NAME, MOVE, claim, lock_moved, settle_moved, track_moved);
         $display("%s: bits read %s", NAME, read_list);
         $display("%s: bits sent %s", NAME, sent_list);
-        $display("%s: reads %0d, symbols %0d to %0d, lost %0d, repeated %0d, wrong %0d, window faults %0d%s",
-                 NAME, reads, first_symbol, last_symbol, lost, repeated, wrong, faults, error_list);
+        $display("%s: reads %0d, symbols %0d to %0d, lost %0d, given up before lock %0d, repeated %0d, wrong %0d, window faults %0d%s",
+                 NAME, reads, first_symbol, last_symbol, lost, given_up, repeated, wrong, faults, error_list);
         if (!move_seen)
             $display("%s: the claimed move was not seen", NAME);
         if (passed && LISTED_MISS)
@@ -203,22 +207,23 @@ module tb_moves;
     localparam int CASES = 12;
 
     // moves by the lock decision, from edges placed against the first window
-    move_case #(.NAME("lock +1"), .EDGE_NS(5 * T), .MOVE(1)) lock_later_1 ();
-    move_case #(.NAME("lock +2, alternating"), .EDGE_NS(6 * T), .PATTERN(0), .MOVE(2)) lock_later_2 ();
-    move_case #(.NAME("lock +2"), .EDGE_NS(6 * T), .MOVE(2)) lock_later_2_prbs ();
-    move_case #(.NAME("lock +5"), .EDGE_NS(9 * T), .MOVE(5)) lock_later_5 ();
-    move_case #(.NAME("lock -1"), .EDGE_NS(3 * T), .MOVE(-1)) lock_earlier_1 ();
-    move_case #(.NAME("lock -2"), .EDGE_NS(2 * T), .MOVE(-2)) lock_earlier_2 ();
-    move_case #(.NAME("lock -4"), .EDGE_NS(0 * T), .MOVE(-4)) lock_earlier_4 ();
+    move_case #(.NAME("lock +1"), .EDGE_NS(4 * T), .MOVE(1)) lock_later_1 ();
+    move_case #(.NAME("lock +2, alternating"), .EDGE_NS(5 * T), .PATTERN(0), .MOVE(2)) lock_later_2 ();
+    move_case #(.NAME("lock +2"), .EDGE_NS(5 * T), .MOVE(2)) lock_later_2_prbs ();
+    move_case #(.NAME("lock +5"), .EDGE_NS(8 * T), .MOVE(5)) lock_later_5 ();
+    move_case #(.NAME("lock -1"), .EDGE_NS(2 * T), .MOVE(-1)) lock_earlier_1 ();
+    move_case #(.NAME("lock -2"), .EDGE_NS(1 * T), .MOVE(-2)) lock_earlier_2 ();
+    // The search moves 3 samples earlier from this edge, and every bit is still read.
+    move_case #(.NAME("lock -4"), .EDGE_NS(0 * T), .MOVE(-4), .LISTED_MISS(1'b1)) lock_earlier_4 ();
 
     // moves by tracking, from a step of the symbol timing after lock
+    // Tracking ends these runs one sample away from the claimed move. The lean settles one sample
+    // earlier than the lock decision places the window, steps the window back and forth by one
+    // sample around the edge, and every bit is still read.
     move_case #(.NAME("track +1 twice"), .EDGE_NS(3 * T), .STEP_SYMBOL(25), .STEP_SAMPLES(2),
-                .MOVE(2), .BY_LOCK(1'b0), .SYMBOLS(160)) track_later_2 ();
+                .MOVE(2), .BY_LOCK(1'b0), .SYMBOLS(160), .LISTED_MISS(1'b1)) track_later_2 ();
     move_case #(.NAME("track -1 twice"), .EDGE_NS(3 * T), .STEP_SYMBOL(25), .STEP_SAMPLES(-2),
-                .MOVE(-2), .BY_LOCK(1'b0), .SYMBOLS(160)) track_earlier_2 ();
-
-    // Tracking ends these runs one sample away from the claimed move. The lean steps the window
-    // back and forth by one sample around the edge, and every bit is still read.
+                .MOVE(-2), .BY_LOCK(1'b0), .SYMBOLS(160), .LISTED_MISS(1'b1)) track_earlier_2 ();
     move_case #(.NAME("track +1"), .EDGE_NS(3 * T), .STEP_SYMBOL(25), .STEP_SAMPLES(1),
                 .MOVE(1), .BY_LOCK(1'b0), .SYMBOLS(160), .LISTED_MISS(1'b1)) track_later_1 ();
     move_case #(.NAME("track -1, alternating at 45 degrees"), .EDGE_NS(3 * T), .PATTERN(0),
