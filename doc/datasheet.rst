@@ -20,7 +20,7 @@ Pins
      - 1.7 to 1.9 V, 0 to 70 C
    * - rf_p, rf_n
      - analog in
-     - data coil, AC-coupled inside the macro, 30 to 300 mV of data
+     - data coil, AC-coupled inside the macro, 30 to 300 mV peak of data, differential (rf_p - rf_n)
    * - clk16
      - in
      - 16 MHz sampling clock, from the bench clock
@@ -48,7 +48,7 @@ Modes and start-up
 
 With pd high every block is off, the logic is held in reset and the macro draws under 1 uA at 70 C. When pd falls, the bias starts and raises its ready flag about 80 ns later at tt (112 ns at ss). The logic leaves reset on the second rising logic clock edge after ready, runs the slicer's auto-zero (a five-step search of its trim) and then starts writing the array. The first valid decision is for the second symbol after enable. The logic is also reset while ready is low, so a supply brown-out that drops the bias restarts the search.
 
-Before lock the window sits at a fixed phase, and dout follows the slicer. You must send an alternating preamble of 24 symbols after enable. The search scores every sample phase on the squared change of the sign-change count between neighbouring windows, locks on the highest plateau, and raises lock with the first bit whose window began after the lock decision. Once locked, the window is stepped one sample at a time toward the score peak. dout changes at least four clock periods away from the rising dclk, so you can latch it on either edge of dclk.
+Before lock the window sits at a fixed phase, and dout follows the slicer. You must send a preamble of 24 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge) after enable. The search scores every sample phase on the squared change of the sign-change count between neighbouring windows, locks on the highest plateau, and raises lock with the first bit whose window began after the lock decision. Once locked, the window is stepped one sample at a time toward the score peak. dout changes at least four clock periods away from the rising dclk, so you can latch it on either edge of dclk.
 
 Performance
 -----------
@@ -65,13 +65,13 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - ss
      - ff
      - Source
-   * - correct bits of 8 from enable, read on dclk, 100 mV data, interferer at +12 dB
+   * - correct bits of 8 from enable, read on dclk, 100 mV peak of data, differential, interferer at +12 dB
      - 8
      - 8
      - 8
      - 8
      - extracted array
-   * - correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3
+   * - correct bits of 4 at 30 mV peak of data, differential, with mismatch, seeds 1, 2 and 3
      - 4 in every seed
      - 4, 4, 4
      - 4, 4, 4
@@ -101,7 +101,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 715.1
      - 710.7
      - schematic
-   * - bias current within 5% after pd release or a supply ramp (ns)
+   * - bias with a lumped replica of its loads, current within 5% after pd release or a supply ramp (ns)
      - at most 500
      - 60.2
      - 75.7
@@ -143,7 +143,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 22.85
      -
      - model, bench model in ``make plots`` at commit 569cd8d
-   * - lock from enable on transistors, 300 mV, alternating preamble, and bits read after lock
+   * - lock from enable on transistors, 300 mV peak of data, differential, preamble of alternating bits, and bits read after lock
      -
      - 9.41 symbols, 12 of 12
      -

@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and the receiver'
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| rf_p, rf_n | analog in | data coil, AC-coupled inside |
+| rf_p, rf_n | analog in | data coil, AC-coupled inside, 30 to 300 mV peak of data, differential (rf_p - rf_n) |
 | clk16 | in | 16 MHz sampling clock |
 | pd | in | power-down, active high |
 | test_en, test_sel0, test_sel1 | in | test mux enable and select (0 int_p, 1 int_n, 2 th_p, 3 th_n) |
@@ -30,19 +30,19 @@ The sampling array is drawn (`make layout`, `scripts/sc_array_layout.py`) and si
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| acquire_typical and acquire_every_corner, correct bits of 8 from enable, read on dclk, 100 mV data, interferer at +12 dB | at least 8 | 8 | 8 | 8 | extracted array |
-| weak_input_mismatch, correct bits of 4 at 30 mV with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | extracted array |
+| acquire_typical and acquire_every_corner, correct bits of 8 from enable, read on dclk, 100 mV peak of data, differential, interferer at +12 dB | at least 8 | 8 | 8 | 8 | extracted array |
+| weak_input_mismatch, correct bits of 4 at 30 mV peak of data, differential, with mismatch, seeds 1, 2 and 3 | at least 4 in every seed | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | extracted array |
 | ota_phase_margin, least loop phase margin of the integrator (degrees) | at least 55 | 64.4 | 65.4 | 65.7 | schematic |
 | ota_phase_margin_slow, the same at ss, 0 and 70 C (degrees) | at least 55 | | 65.4 at 0 C, 66.3 at 70 C | | schematic |
 | cmfb_settling, output common mode within 10 mV after enable (ns) | at most 1,000 | 713.9 | 715.1 | 710.7 | schematic |
-| bias_startup, bias current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.2 | 75.7 | 46.9 | schematic |
+| bias_startup, bias with a lumped replica of its loads, current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.2 | 75.7 | 46.9 | schematic |
 | test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | schematic |
 | active_power, receiver running, one symbol from 1.6 us after enable (mW) | at most 3.4 | 1.72 with the routed logic (CI at commit 32c58dc), 1.45 with the plain synthesis | | | extracted array |
 | powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 0.56 (CI at commit 32c58dc) | | | extracted array |
 
 The receiver bench places each corner's symbol edges from its first window, so that the window's guard slot takes the last sample before the edge and its first integrated slot the first sample after it, and prints that offset (first_window_offset = -1 at tt, ss and ff). It reads each bit at dclk's rising edge and counts a lost, repeated or extra bit as an error. The integrator's level at the end of each window, where the slicer stops tracking it, is at least 723, 677 and 702 mV for a 1 at tt, ss and ff, at most 14.2, 30.2 and 11.8 mV for a 0, against thresholds (th_p - th_n) of 112.5, 107.1 and 118.7 mV. Lock did not rise within the 10 us.
 
-The same deck was run once at 300 mV of data with `signoff sim ... --at data_mv=300`, outside CI, on the schematic with the estimated array wiring (runs `out_s300` and `out_s300old`).
+The same deck was run once at 300 mV peak of data, differential, with `signoff sim ... --at data_mv=300`, outside CI, on the schematic with the estimated array wiring (runs `out_s300` and `out_s300old`).
 
 | 300 mV run | tt | ss | ff |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The same deck was run once at 300 mV of data with `signoff sim ... --at data_mv=
 
 On the extracted array the same 300 mV deck read 8 of 8 at tt, ss and ff (run `out_x300`, at commit 6161060).
 
-The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV, so the four bits hold every transition.
+The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV peak of data, differential, so the four bits hold every transition.
 
 | Mismatch run | tt 1 | tt 2 | tt 3 | ss 1 | ss 2 | ss 3 | ff 1 | ff 2 | ff 3 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -117,9 +117,9 @@ The model's bit error rate against Eb/N0 at ss (`make ber`, `doc/ber.txt`) is 0.
 
 ![bit error rate against Eb/N0](doc/ber.png)
 
-The lock run starts from each of the 16 edge positions within a symbol with the carrier 0, 22.5 and 45 degrees off the samples' zero crossings, at 30 mV of data (the bottom of the input range) with the interferer at +12 dB. It sends a 24-symbol alternating preamble and then PRBS data, and counts the bits read on dclk from the rise of lock, a lost or repeated bit as an error. The lock pin rises with the bit of the first window that began after the lock decision, because the bit of the window before it was sliced on a window placed before the move. The agreement bench runs the whole receiver on transistors at tt for 5 us at 30 mV (bits 1, 1, 0 after start-up) and the model with the same stimulus, and compares the integrator where the slicer holds it. Its figure is the largest difference on a 1 as a share of the transistor value. A 0 ends within a few millivolts of zero, where a share means nothing, so its difference is printed in millivolts.
+The lock run starts from each of the 16 edge positions within a symbol with the carrier 0, 22.5 and 45 degrees off the samples' zero crossings, at 30 mV peak of data, differential (the bottom of the input range) with the interferer at +12 dB. It sends a preamble of 24 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge) and then PRBS data, and counts the bits read on dclk from the rise of lock, a lost or repeated bit as an error. The lock pin rises with the bit of the first window that began after the lock decision, because the bit of the window before it was sliced on a window placed before the move. The agreement bench runs the whole receiver on transistors at tt for 5 us at 30 mV peak of data, differential (bits 1, 1, 0 after start-up) and the model with the same stimulus, and compares the integrator where the slicer holds it. Its figure is the largest difference on a 1 as a share of the transistor value. A 0 ends within a few millivolts of zero, where a share means nothing, so its difference is printed in millivolts.
 
-`make search SEARCH_ARGS=FILE` runs the edge search cases of the design review (alternating preamble, PRBS of three seeds, 0011 pairs, an idle carrier then data, a single transition, an idle carrier alone, 1,000 zeros with noise then data, and a clock offset of +200 and -200 ppm) from every edge position and carrier phase, about 11 CPU minutes, and writes `model/search_results.txt`. It has not yet been run with block-simulated parameters on the landed logic. A search tuned on placeholder parameters (scores summed over four phases, a relative lock margin, tracking from the same estimate) locked later on the slow corner's block-simulated parameters (38 against 21 symbols) and was not taken. `make ber` sweeps Eb/N0 from 16 to 30 dB at ss, 100,000 bits a point, and writes `doc/ber.txt` and `doc/ber.png`.
+`make search SEARCH_ARGS=FILE` runs the edge search cases of the design review (preamble of alternating bits, PRBS of three seeds, 0011 pairs, an idle carrier then data, a single transition, an idle carrier alone, 1,000 zeros with noise then data, and a clock offset of +200 and -200 ppm) from every edge position and carrier phase, about 11 CPU minutes, and writes `model/search_results.txt`. It has not yet been run with block-simulated parameters on the landed logic. A search tuned on placeholder parameters (scores summed over four phases, a relative lock margin, tracking from the same estimate) locked later on the slow corner's block-simulated parameters (38 against 21 symbols) and was not taken. `make ber` sweeps Eb/N0 from 16 to 30 dB at ss, 100,000 bits a point, and writes `doc/ber.txt` and `doc/ber.png`.
 
 ### The logic bench
 
@@ -133,10 +133,10 @@ Records too long for CI are make targets whose results are committed under `reco
 
 | Target | Design review | What it runs | Result | CPU |
 |---|---|---|---|---|
-| `make window-offset` | DR1 | receiver at 100 mV with the first window one sample early and one late, carrier 0 and 45 degrees from the zero-crossing placement, ss and ff | 8 of 8 bits in all 8 runs, least margin 76.9 mV against 107.1 mV (ss, early, 0 degrees), commit d1add49 | 13 to 16 min a run |
+| `make window-offset` | DR1 | receiver at 100 mV peak of data, differential, with the first window one sample early and one late, carrier 0 and 45 degrees from the zero-crossing placement, ss and ff | 8 of 8 bits in all 8 runs, least margin 76.9 mV against 107.1 mV (ss, early, 0 degrees), commit d1add49 | 13 to 16 min a run |
 | `make startup-phase` | DR3 | receiver at tt with pd released at 16 points over one clock period | no pointer error in any run, commit d1add49 | 3.7 to 4.8 min a run |
-| `make array-mismatch` | DR6 | extracted array, sign comparator, chopper and integrator with mismatch, seeds 1 to 30, over a 0 and a 1 at 30 mV, ff | every sample holds, least margins 93.3 mV on the 0 and 45.8 mV on the 1, commit ea85805 | 124.8 min for the 30 |
-| `make search-lock` | R13 | receiver at tt from enable through an alternating preamble until lock, then data, at 300 mV | lock after 9.41 symbols, 12 of 12 bits after lock, first window after lock at offset -1, commit ef4e2ce | 43.9 min |
+| `make array-mismatch` | DR6 | extracted array, sign comparator, chopper and integrator with mismatch, seeds 1 to 30, over a 0 and a 1 at 30 mV peak of data, differential, ff | every sample holds, least margins 93.3 mV on the 0 and 45.8 mV on the 1, commit ea85805 | 124.8 min for the 30 |
+| `make search-lock` | R13 | receiver at tt from enable through a preamble of alternating bits until lock, then data, at 300 mV peak of data, differential | lock after 9.41 symbols, 12 of 12 bits after lock, first window after lock at offset -1, commit ef4e2ce | 43.9 min |
 
 ### The drawn array
 
@@ -209,15 +209,15 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 
 | Bench | What it runs | Corners | Time a run |
 |---|---|---|---|
-| receiver | whole receiver from enable, 10.55 us, 100 mV data, interferer at +12 dB, window one sample early, extracted array | tt ss ff | 15.5 to 16.5 min |
-| mismatch | whole receiver from enable, 6.55 us, 30 mV data, interferer at +12 dB, three seeds, extracted array | tt ss ff | 9.0 to 10.4 min |
+| receiver | whole receiver from enable, 10.55 us, 100 mV peak of data, differential, interferer at +12 dB, window one sample early, extracted array | tt ss ff | 15.5 to 16.5 min |
+| mismatch | whole receiver from enable, 6.55 us, 30 mV peak of data, differential, interferer at +12 dB, three seeds, extracted array | tt ss ff | 9.0 to 10.4 min |
 | power | whole receiver from enable, 2.6 us, then the logic's gate-level activity run and OpenSTA | tt | 3.8 min |
 | powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 250 ns | tt at 70 C | 6.8 min |
 | array | bias, clock generator, preamp, extracted array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 3.9 to 4.1 min |
 | model | block simulations at the corner (preamp AC and noise, start-up and clock timing, array pairs through the integrator, comparator flip points and noise), then 48 lock runs of 1,060 symbols on the model in Icarus | ss | about 3.6 CPU min (run `model1`) |
 | model_noise | the same block simulations, then 100,000 bits at 16 dB Eb/N0 | ss | about 4 CPU min |
 | model_interferer | the same block simulations, then the 48 lock runs at +18 dB | ss | about 3.6 CPU min |
-| agreement | the same block simulations, the whole receiver on transistors for 5 us at 30 mV with the extracted array, then the model | tt | about 10.5 CPU min (run `agree2`) |
+| agreement | the same block simulations, the whole receiver on transistors for 5 us at 30 mV peak of data, differential, with the extracted array, then the model | tt | about 10.5 CPU min (run `agree2`) |
 | logic_bench | the logic beside the model in Icarus, 32 cases, fixed slow-corner parameters | none | 42 CPU s with `signoff sim` (21 s for the cases) |
 | bus_cap | bus P of the extracted array and one sampling capacitor by AC at 1 MHz | tt ss ff | 3 s |
 | preamp_ac | preamp into the extracted array in ph1 by AC (gain, phase and sampled phase at 20 MHz, high-pass corner, 1 MHz rejection), and the ph1e fall from a 40 ns transient | tt ss ff | 14 to 17 s |
