@@ -7,9 +7,9 @@ module batrel_logic #(
     parameter int CORRECTION = 2,       // score peak to symbol edge, in samples
     parameter int TRACK_CORRECTION = 1, // single-change score peak to symbol edge, in samples
     parameter int LOCK_SCORE = 200,     // least best sum of five neighbouring scores to assert lock
-    parameter int LOCK_MARGIN = 40,     // best sum over every sum centred more than FAR samples away
+    parameter int LOCK_MARGIN = 60,     // best sum over every sum centred more than FAR samples away
     parameter int FAR = 3,
-    parameter int LOCK_CHANGES = 3,     // bit changes seen at the window phase before lock
+    parameter int LOCK_CHANGES = 3,     // bit changes seen at the best phase before lock
     parameter int STEP_CHANGES = 4,     // bit changes between tracking steps
     parameter int LEAN_LIMIT = 64,      // early less late neighbour score that steps the window
     parameter int LEAN_LEAK = 5,        // lean leak, a 2^-LEAN_LEAK share a symbol
