@@ -179,6 +179,9 @@ Logic bench
 Window wandering after lock
    With tracking from the scores of the window's phase and its two neighbours, the window wandered up to 6 samples late after lock on the model at ss (14 of 48 lock runs beyond one sample, run ``ss_base``), although every bit was read. At the carrier's zero-crossing placement the score profile after lock is flat noise, so a neighbour's score beats the window's own by chance. Three attempts were recorded. A drift toward the centre of the scan's top plateau held fewer windows within one sample (17 to 32 of 48 at tt). A lean, the early neighbour's score increment less the late one's, summed with a leak of 1/32 a symbol, stepped the window at a limit of 48 but settled it 2 samples late (13 of 48, run ``ss_lean``), because it compared the neighbours of the window's phase and not of the score peak that the window sits on, one sample later. Taken about the peak it held 40 of 48 (run ``ss_lean2``), but half a sample late. The landed lean weighs the early side 9/8 and steps at 64, which holds 40 of 48 within one sample, lock within 22.85 symbols and every one of the 1,000 bits in each run (run ``ss_v8``), and the logic bench's failures fell from 2,281 to 969 before the misses were listed (run ``lb_v8``). A limit of 96 or 128 kept the window still but never corrected a window that the lock decision had placed 2 samples late, because the lean's steady value with the leak stays below the limit there. The remaining misses come mostly from the lock decision's own placement. Two later variants were tried on the logic bench and not taken: a limit of 32 for the first 31 symbols after lock cut the bench's failures from 969 to 768 with the same ten cases failing (run ``lb_v8b``), and a leak of 1/64 gave no fewer (run ``lb_v8d``). At 200 ppm the window sat 2 samples late for 160 symbols after lock and again for 90 symbols later in the run, where the lean's slope two samples off is too shallow to reach the limit quickly.
 
+Lock late and wrong bits with the edge between sampling instants
+   With the symbol edge a quarter, half or three quarters of a sample off the 62.5 ns grid, the model at ss (committed parameters of the logic bench) locked after up to 33.7 symbols, and 12 of 512 runs read one wrong bit after lock at 100 mV. Three causes were found in the logic's signals at each window start. A single sign change m[n] comes as often from noise on a carrier zero crossing as from the data, so at the zero-crossing placement the score profile kept side peaks within the lock margin, and with the sign comparator's offset at 0 mV instead of 0.88 mV the same runs locked as late as 58.7 symbols. The lock's transition count was taken at the window's own phase, far from the edge, so a clear peak still waited for it. A move to an earlier phase stepped one sample a window while lock rose, so the windows on the way straddled two symbols. The scores now count runs of two changes (m[n] and m[n-2]), which noise makes a quarter of the time, the lock decision takes the sum of five neighbouring scores and counts transitions at the best phase, and it jumps to a target two or more samples earlier at once, giving up one bit before lock. Lock rises only with a window on its target. The 512 runs then lock within 20.04 symbols with no wrong bit, and within 17.35, 17.04 and 14.91 symbols with the comparator's offset at 0, -2 and 2.5 mV, again with no wrong bit. Runs of two changes alone still locked after 37.1 symbols and with the sum of three scores after 29.9, and a correction of 3 samples read wrong bits at 100 mV from early windows. Tracking keeps the single-change lean, which settles the window about one sample earlier than the lock decision places it, so 7 logic bench cases still list windows 2 samples off.
+
 Outputs unknown before the first clock
    The reset test first counted every output as unknown in every case. With pd high from time zero, rst_async never rises in simulation, so the registers stay X until the first lclk edge, and the bench looked at the outputs before it. The bench now looks from 1 ns after reset takes hold (a rising rst_async or the first lclk rise with rst_async high), and at every change after that.
 

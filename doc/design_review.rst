@@ -23,7 +23,7 @@ Review of the plan
    * - DR2
      - high
      - The first edge search tied over four phases and locked blind. Whole windows are scored, the plateau centre is taken less a correction, lock needs evidence and a margin, and a leak lets the window track after lock.
-     - Rules built in the logic. On the model at ss with block-simulated parameters, the search locks from every edge position and carrier phase within 22.85 symbols and then reads 1,000 of 1,000 bits (bench ``model`` in the fresh-clone CI run at commit 33165a3; after lock the window sat within one sample of the edge in 34 of the 48 runs and up to 6 samples late in the others, so that part of the fix is still open). The lock pin now rises with the bit of the first window placed after the lock decision, because the first bit read after lock came from the window before the move. The correction and margins were not retuned. A retuned search tried on placeholder parameters locked later on the block-simulated ones and was not taken. Tracking now steps by the lean of the score peak's two neighbours, which holds the window within one sample in 40 of the 48 lock runs at ss with the same lock time and bits (design notes, Logic bench). The logic bench runs the idle carrier, 0011 data, a single transition, 1,000 zeros with noise, a 200 ppm offset and both resets on the model at ss. An idle carrier still makes the search lock, and 0011 data with no preamble locks late from two edge positions at the zero-crossing placement. Both stay listed misses (rows search_idle_lock and review_case_1 in ``signoff/pending``).
+     - Rules built in the logic. The scores count runs of two sign changes, and the lock decision takes the plateau of the sum of five neighbouring scores less a correction, counts transitions at that phase and jumps to it. On the model at ss the search locks from the 16 grid edges at 0, 22.5 and 45 degrees, and from the 64 edge positions with the carrier up to 67.5 degrees at 30 and 100 mV, within 24 symbols and reads every bit after lock (bench ``model``, figures in the README). After lock the window's first integrated sample is within one sample of the edge in 42 of the 48 grid runs and 283 of the 512 others, and ranges from 2 samples early to 4 late (committed parameters of the logic bench), so that part of the fix is still open (search_window_error). The logic bench runs the idle carrier, 0011 data, a single transition, 1,000 zeros with noise, a 200 ppm offset and both resets on the model at ss. An idle carrier still makes the search lock, and 0011 data with no preamble locks late or keeps the window late from three edge positions at the zero-crossing placement. These stay listed misses (rows search_idle_lock and review_case_1 in ``signoff/pending``).
      - ``model`` bench (rows model_lock and model_bits at ss). ``logic_bench`` (rows logic_bench, logic_bench_checks, its listed misses).
    * - DR3
      - high
@@ -106,7 +106,7 @@ Review of the first landing
    * - R5
      - high
      - The logic's own sampled-signal bench failed to lock for some edge positions and made bit errors with PRBS data.
-     - Met on the model at ss for the alternating preamble then PRBS data, from every edge position at 0, 22.5 and 45 degrees (lock within 22.85 symbols, 1,000 of 1,000 bits). The logic bench checks every bit read with lock high against the bit sent, in 32 cases of every pattern, and none of its bit checks fails. Its 10 listed misses are window, lock-time and idle-lock failures (see DR2).
+     - Met on the model at ss for the preamble of alternating bits then PRBS data, from every edge position (see DR2 and R16). The logic bench checks every bit read with lock high against the bit sent, in 32 cases of every pattern, and its only bit failure is the bit lost while ready is low in reset_ready_falls. Its 7 listed misses are window, lock-time and idle-lock failures (see DR2).
      - ``model`` bench. ``logic_bench``.
    * - R6
      - low
@@ -169,8 +169,13 @@ Review of the corner work
    * - R15
      - high
      - A move of the window to a later phase sliced a window a second time and overwrote its bit. A move to a later phase now waits for the new window's own slot 0, a move to an earlier phase goes one sample a window, only a full window is sliced, and dclk rises once for each bit.
-     - Fixed in the logic. ``tb_moves`` reads every bit on dclk through moves of 1, 2 and 5 samples later and 1, 2 and 4 earlier by the lock decision and one sample each way by tracking, with no lost, repeated or wrong bit. With the lean tracking the two-sample step to an earlier phase is followed, and three tracking cases are listed misses, because the window ends one sample from the claimed move while every bit is read. The receiver deck reads its bits on dclk.
+     - Fixed in the logic. ``tb_moves`` reads every bit on dclk through moves of 1, 2 and 5 samples later and 1, 2 and 3 earlier by the lock decision and by tracking after steps of the symbol timing, with no lost, repeated or wrong bit. A lock decision two or more samples earlier jumps to its target and gives up one bit before lock, which the bench counts apart. The lock case claimed at 4 samples earlier moves 3, and the five tracking cases end one sample from their claimed move, so these six are listed misses. The receiver deck reads its bits on dclk.
      - ``tb_moves`` in ``make test``, ``receiver`` bench.
+   * - R16
+     - high
+     - Edge between sampling instants: lock after 33.7 symbols, and 12 of 512 runs read a wrong bit after lock. Fixed by scoring runs of two changes and jumping to the target.
+     - Met (20.04 symbols, no error).
+     - Rows model_lock_between_edges, model_bits_between_edges.
 
 Second review of the plan
 -------------------------
@@ -187,7 +192,7 @@ Second review of the plan
    * - 1
      - high
      - With data in pairs (0011), an isolated bit change gives count differences that add to 16 for every phase, so a signed or linear score is flat and the search never locks. The logic now accumulates a quarter of the squared count difference, which peaks where the window edge sits on the symbol edge.
-     - Squared score built, partly met. On the model at ss with the landed logic, 0011 data with no preamble locks from edges 0, 250, 500 and 750 ns at 45 degrees and from 0 ns at the zero-crossing placement within 24 symbols and reads every bit after lock. From 250 and 750 ns at the zero-crossing placement lock rises after 25.8 and 31.3 symbols, and from 500 ns the window stays 2 samples late. These three cases are listed misses (review_case_1 in ``signoff/pending``).
+     - Squared score built, partly met. On the model at ss with the landed logic, 0011 data with no preamble locks from edges 0, 250, 500 and 750 ns at 45 degrees and from 500 ns at the zero-crossing placement within 24 symbols and reads every bit after lock. From 0 and 250 ns at the zero-crossing placement lock rises after 27.6 and 25.9 symbols, and from 0, 250 and 750 ns the window stays 2 to 3 samples late. These three cases are listed misses (review_case_1 in ``signoff/pending``).
      - ``logic_bench``, pairs cases.
    * - 2
      - medium
@@ -197,7 +202,7 @@ Second review of the plan
    * - 3
      - medium
      - After lock, a long run of 0 bits leaves only noise in the score, and the tracking rule can walk the window off the symbol while lock stays high. The logic now steps only after a set number of detected bit changes and with a margin over the current phase.
-     - Met on the model. With 1,000 zeros at 26 dB Eb/N0 at the pins after lock and then 200 PRBS bits, every window stays within one sample of the edge and every bit is read (``logic_bench``, case zeros_after_lock, model at ss). The case is not run on transistors.
+     - Partly met on the model. With 1,000 zeros at 26 dB Eb/N0 at the pins after lock and then 200 PRBS bits, the window does not walk and every bit is read, but the lock decision places it 2 samples early and it stays there, so the case is a listed miss (``logic_bench``, case zeros_after_lock, model at ss). The case is not run on transistors.
      - ``logic_bench``, case zeros_after_lock.
    * - 4
      - high

@@ -89,14 +89,16 @@ Every model bench first runs `model/parameters.py` at its corner, which simulate
 
 | Model row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| model_lock, slowest lock from enable over 16 edge positions and 3 carrier phases (symbols) | at most 24 | 22.85 | ss | model |
+| model_lock, slowest lock from enable over 16 edge positions and 3 carrier phases (symbols) | at most 24 | 16.54 | ss | model |
 | model_bits, fewest correct bits of 1,000 after lock over the same 48 runs | at least 1,000 | 1,000 | ss | model |
+| model_lock_between_edges, slowest lock over 64 edge positions, carrier 0 to 67.5 degrees, 30 and 100 mV (symbols) | at most 24 | 20.04 | ss | model |
+| model_bits_between_edges, wrong or lost bits in the first 100 after lock over the same 512 runs | at most 0 | 0 | ss | model |
 | model_agreement, largest difference of the end-of-symbol integrator on a 1, model against transistors (%) | at most 10 | 8.92 | tt | model and extracted array |
 | the same on the 0, in mV (printed, not judged) | | 1.20 | tt | model and extracted array |
 | model_interferer (stretch), fewest correct bits of 1,000 with the interferer at +18 dB | at least 1,000 | 1,000 | ss | model |
 | model_noise (stretch), correct bits of 100,000 at 16 dB Eb/N0 at the pins | at least 100,000 | 54,076 (54,368 with the lean tracking, CI at commit 32c58dc) | ss | model |
 
-The figures come from the fresh-clone CI run at commit 33165a3. The fresh-clone CI at commit 32c58dc, with the lean tracking, gave the same lock time, bits, agreement and +18 dB figures. In the agreement run the transistors ended the two 1s at 227.0 and 225.8 mV and the 0 at -4.6 mV, the model at 244.7, 246.0 and -5.8 mV. After lock the window's first integrated sample was within one sample of the symbol edge in 34 of the 48 lock runs, and up to 4 samples late in 13 and 6 late in one. The guard samples make one sample harmless, and every bit was read correctly, but the search does not yet hold the window within one sample (listed in `signoff/pending`).
+The lock rows come from `signoff sim signoff/batrel.toml model --corner ss` at commit 039e976 (the run of `make plots`), the others from the fresh-clone CI run at commit 33165a3. The fresh-clone CI at commit 32c58dc, with the lean tracking, gave the same agreement and +18 dB figures. In the agreement run the transistors ended the two 1s at 227.0 and 225.8 mV and the 0 at -4.6 mV, the model at 244.7, 246.0 and -5.8 mV. After lock the window's first integrated sample was within one sample of the symbol edge in 42 of the 48 lock runs and in 283 of the 512 runs between the grid edges, and ranged from 2 samples early to 4 late. The guard samples make one sample harmless, and every bit was read correctly, but the search does not yet hold the window within one sample (listed in `signoff/pending`).
 
 The block simulations gave these parameters (same CI run, bench `model` at ss and `agreement` at tt).
 
@@ -117,7 +119,7 @@ The model's bit error rate against Eb/N0 at ss (`make ber`, `doc/ber.txt`) is 0.
 
 ![bit error rate against Eb/N0](doc/ber.png)
 
-The lock run starts from each of the 16 edge positions within a symbol with the carrier 0, 22.5 and 45 degrees off the samples' zero crossings, at 30 mV peak of data, differential (the bottom of the input range) with the interferer at +12 dB. It sends a preamble of 24 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge) and then PRBS data, and counts the bits read on dclk from the rise of lock, a lost or repeated bit as an error. The lock pin rises with the bit of the first window that began after the lock decision, because the bit of the window before it was sliced on a window placed before the move. The agreement bench runs the whole receiver on transistors at tt for 5 us at 30 mV peak of data, differential (bits 1, 1, 0 after start-up) and the model with the same stimulus, and compares the integrator where the slicer holds it. Its figure is the largest difference on a 1 as a share of the transistor value. A 0 ends within a few millivolts of zero, where a share means nothing, so its difference is printed in millivolts.
+The lock run starts from each of the 16 edge positions within a symbol with the carrier 0, 22.5 and 45 degrees off the samples' zero crossings, at 30 mV peak of data, differential (the bottom of the input range) with the interferer at +12 dB. It sends a preamble of 24 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge) and then PRBS data, and counts the bits read on dclk from the rise of lock, a lost or repeated bit as an error. The same bench then runs 512 short cases: the 16 grid edges, each also moved a quarter, a half and three quarters of a sample later, with the carrier 0, 22.5, 45 and 67.5 degrees off the zero crossings, at 30 and 100 mV, each counting the first 100 bits after lock, where a window still on its way to its phase would read wrong. The lock decision moves the window to its phase at once, and the lock pin rises with the bit of the first window that began on that phase. The agreement bench runs the whole receiver on transistors at tt for 5 us at 30 mV peak of data, differential (bits 1, 1, 0 after start-up) and the model with the same stimulus, and compares the integrator where the slicer holds it. Its figure is the largest difference on a 1 as a share of the transistor value. A 0 ends within a few millivolts of zero, where a share means nothing, so its difference is printed in millivolts.
 
 `make search SEARCH_ARGS=FILE` runs the edge search cases of the design review (preamble of alternating bits, PRBS of three seeds, 0011 pairs, an idle carrier then data, a single transition, an idle carrier alone, 1,000 zeros with noise then data, and a clock offset of +200 and -200 ppm) from every edge position and carrier phase, about 11 CPU minutes, and writes `model/search_results.txt`. It has not yet been run with block-simulated parameters on the landed logic. A search tuned on placeholder parameters (scores summed over four phases, a relative lock margin, tracking from the same estimate) locked later on the slow corner's block-simulated parameters (38 against 21 symbols) and was not taken. `make ber` sweeps Eb/N0 from 16 to 30 dB at ss, 100,000 bits a point, and writes `doc/ber.txt` and `doc/ber.png`.
 
@@ -125,7 +127,7 @@ The lock run starts from each of the 16 edge positions within a symbol with the 
 
 The logic bench (`benches/logic/tb_logic.sv`, run by `benches/logic/run_logic_bench.py`) runs the product logic beside the real-number model in Icarus, with the model's parameters fixed from one slow-corner run (`tests/cases/logic_bench.args`, from the bench `model` at ss at commit 4ea5b12), so that it judges the logic alone and runs once. It checks every bit read on dclk with lock high against the bit sent (a lost or repeated bit fails), every window against its symbol edge once lock is high (within one sample), every ph1's write selects (one keep unit, one on from the last, and one compare unit, alternating) and every compare's read selects (the compare unit just written and the keep unit written 16 samples before it), dclk at least four periods from any dout change and 15 to 17 periods apart, lock low on an idle carrier, lock within 24 symbols of enable, of the end of the idle carrier or of a reset, and the outputs at rest in reset. The reset test counts every output bit that is X or Z after reset has taken hold, with pd low from time zero and with ready pulled low for 500 ns in a run.
 
-Its 32 cases are PRBS from 6 edge positions at 0, 22.5 and 45 degrees, 0011 pairs with no preamble from 4 edges at 0 and 45 degrees, an idle carrier then data, a single transition, 1,000 zeros at 26 dB Eb/N0 after lock then data, a 200 ppm clock offset over 1,000 bits, and the two reset cases. A case that fails with the landed logic stays in the bench as a listed miss (`tests/cases/logic_bench.misses`, each with the failure seen), is printed as one, and is left out of logic_bench.failures. A listed case that passes counts as a failure, so the list stays true. `signoff sim signoff/batrel.toml logic_bench` at commit 8eaa056 made 302,255 checks with 0 failures and 0 unknown outputs, and listed 10 misses: windows 2 to 3 samples late after the lock decision (4 PRBS cases), 0011 data with no preamble locking late or 2 samples late (3 cases), lock on the idle carrier, windows 2 samples late for 254 of 999 windows at 200 ppm, and a lock again 26 symbols after ready rose. These stand in `signoff/pending` (logic_bench_misses, search_idle_lock, review_case_1, search_window_error).
+Its 32 cases are PRBS from 6 edge positions at 0, 22.5 and 45 degrees, 0011 pairs with no preamble from 4 edges at 0 and 45 degrees, an idle carrier then data, a single transition, 1,000 zeros at 26 dB Eb/N0 after lock then data, a 200 ppm clock offset over 1,000 bits, and the two reset cases. A case that fails with the landed logic stays in the bench as a listed miss (`tests/cases/logic_bench.misses`, each with the failure seen), is printed as one, and is left out of logic_bench.failures. A listed case that passes counts as a failure, so the list stays true. `benches/logic/run_logic_bench.py` at commit 039e976 made 302,225 checks with 0 failures and 0 unknown outputs, and listed 7 misses: 0011 data with no preamble locking late or keeping the window 2 to 3 samples late (3 cases), lock on the idle carrier, a lock decision 2 samples early after 1,000 zeros, windows 2 samples late for 255 of 999 windows at 200 ppm, and the bit lost while ready is low with windows 2 to 5 samples off after the second lock. These stand in `signoff/pending` (logic_bench_misses, search_idle_lock, review_case_1, search_window_error).
 
 ### Longer records
 
@@ -156,13 +158,13 @@ The preamp lines carry 202 and 206 fF of drawn wiring against the 30 fF that the
 
 `make flow` runs the logic (top batrel_pins) through the kit's stock OpenROAD flow (ORFS, platform sky130hd) from the SystemVerilog to a routed and filled layout in `build/flow`, with `flow/run_flow.sh`, `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs timing at two corners at once. The slow one is ss at -40 C and 1.60 V, which leaves 0.43 ns less setup slack on the routed logic than ss at 100 C, and the fast one is ff at -40 C and 1.95 V, the kit's views just outside the specification's 1.7 to 1.9 V and 0 to 70 C. Cells and wires, clock and data, carry a 5% derate early and late. The clock has 0.2 ns of setup and 0.05 ns of hold uncertainty, and the repair aims 0.2 ns beyond setup and 0.15 ns beyond hold. Each output must settle 4 ns after the lclk edge that launches it, clock tree included, and the comparator inputs arrive half a period after lclk rises. A hook in the flow's final report writes each corner's worst slack and its setup, hold, slew, capacitance and fanout violations after extraction, and the bench `logic_flow` reads that report with the router's DRC report.
 
-| Row, figure of the routed logic (`make flow` and `signoff sim signoff/batrel.toml logic_flow` at commit c475fb0) | Limit | Slow corner | Fast corner |
+| Row, figure of the routed logic (`make flow` and `scripts/flow_figures.py` at commit 039e976) | Limit | Slow corner | Fast corner |
 |---|---|---|---|
-| logic_setup_slack, worst setup slack (ns) | at least 0 | 0.731 | 3.029 |
+| logic_setup_slack, worst setup slack (ns) | at least 0 | 0.516 | 2.968 |
 | logic_hold_slack, worst hold slack (ns) | at least 0 | 0.615 | 0.164 |
 | logic_route, DRC violations of the detailed route, and setup, hold, slew, capacitance and fanout violations at both corners | at most 0 | 0 | 0 |
 
-On the logic before the lean tracking (commit 5ebe889) the worst setup slack was 0.794 ns at the slow corner, on the output out_high[17] (trim[4]) against its 4 ns budget, and the worst hold slack 0.154 ns at the fast corner. In that run the layout is 262 by 262 um with 3,447 cells, 864 of them taps and none a decap, at 36% of the core. It holds 370 registers, 60 clock buffers, 26 clock inverters and 143 buffers that timing repair added. The kit's Liberty sets no fanout limit and the constraints add none, so the fanout count has nothing to find. The flow's KLayout DRC deck for sky130hd, run once on the GDS outside CI (43 CPU s), found no violation. The power and power-down benches take the routed netlist with its taps (`build/flow/batrel_pins.routed.v`) and, for power, its extracted wires (SPEF). The fill cells hold no device and are left out. The flow took 428.9 s of user and 15.3 s of system CPU time on 2 cores (259 s wall), and 474.0 and 15.2 s (283 s wall) at commit c475fb0. The router's pin access runs once for global and once for detailed routing, about 80 CPU s each, and detailed routing takes about 180 CPU s more. A denser core (40% utilisation and 0.60 placement density against 30% and 0.45) took 9% more, one core in place of two spent no less on pin access, and less global-routing capacity on met1 saved 2%. With 0.2 ns of hold uncertainty, hold repair added 458 buffers and the flow took 14% more.
+On the logic before the lean tracking (commit 5ebe889) the worst setup slack was 0.794 ns at the slow corner, on the output out_high[17] (trim[4]) against its 4 ns budget, and the worst hold slack 0.154 ns at the fast corner. In that run the layout is 262 by 262 um with 3,447 cells, 864 of them taps and none a decap, at 36% of the core. It holds 370 registers, 60 clock buffers, 26 clock inverters and 143 buffers that timing repair added. The kit's Liberty sets no fanout limit and the constraints add none, so the fanout count has nothing to find. The flow's KLayout DRC deck for sky130hd, run once on the GDS outside CI (43 CPU s), found no violation. The power and power-down benches take the routed netlist with its taps (`build/flow/batrel_pins.routed.v`) and, for power, its extracted wires (SPEF). The fill cells hold no device and are left out. The flow took 428.9 s of user and 15.3 s of system CPU time on 2 cores (259 s wall), and 474.0 and 15.2 s (283 s wall) at commit c475fb0. The search of commit 039e976 (run counts, the sum of five scores and a second history of sign changes) synthesises to 2,611 generic cells against 1,946 in a plain Yosys run, and its flow took 1,166 s of user CPU time on 2 cores (675 s wall) with two other simulations beside it, and 1,290 s (745 s wall) with five, most of it in global and detailed routing. The router's pin access runs once for global and once for detailed routing, about 80 CPU s each, and detailed routing takes about 180 CPU s more. A denser core (40% utilisation and 0.60 placement density against 30% and 0.45) took 9% more, one core in place of two spent no less on pin access, and less global-routing capacity on met1 saved 2%. With 0.2 ns of hold uncertainty, hold repair added 458 buffers and the flow took 14% more.
 
 The block benches print their own figures, judged by rows of the project's own in the same run.
 
@@ -201,7 +203,7 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
 `signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search SEARCH_ARGS=FILE` and `make ber` run the model's longer records (see above). `make plots` runs the agreement bench at tt and the model bench at ss with `signoff sim` (about 15 CPU minutes) and draws the datasheet's integrator and lock-time curves. `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
 
-The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the flow figures reader, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script, the bit error table, the logic bench's readers and the datasheet plots' readers against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. Three of its twelve cases are listed misses: after a step of the symbol timing by one sample later, one sample earlier, and two samples earlier with alternating data at 45 degrees, tracking ends one sample from the claimed move, while every bit is read. The sign-off runs also plant four faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch. `tests/faults/read_pointer.patch` reads the keep unit one unit early, so each compare subtracts the sample 17 periods back, and the row logic_bench must then fail (a copy run straight made 108,481 failures).
+The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the flow figures reader, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script, the bit error table, the logic bench's readers and the datasheet plots' readers against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. A bit given up before lock, where the lock decision jumps two or more samples earlier, is counted apart. Six of its twelve cases are listed misses: the lock decision claimed at 4 samples earlier moves 3, and in the five tracking cases tracking ends one sample from the claimed move, while every bit is read. The sign-off runs also plant four faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch. `tests/faults/read_pointer.patch` reads the keep unit one unit early, so each compare subtracts the sample 17 periods back, and the row logic_bench must then fail (a copy run straight made 108,481 failures).
 
 ## Benches and CPU time
 
@@ -214,7 +216,7 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 | power | whole receiver from enable, 2.6 us, then the logic's gate-level activity run and OpenSTA | tt | 3.8 min |
 | powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 250 ns | tt at 70 C | 6.8 min |
 | array | bias, clock generator, preamp, extracted array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 3.9 to 4.1 min |
-| model | block simulations at the corner (preamp AC and noise, start-up and clock timing, array pairs through the integrator, comparator flip points and noise), then 48 lock runs of 1,060 symbols on the model in Icarus | ss | about 3.6 CPU min (run `model1`) |
+| model | block simulations at the corner (preamp AC and noise, start-up and clock timing, array pairs through the integrator, comparator flip points and noise), then 48 lock runs of 1,060 symbols and 512 short runs on the model in Icarus | ss | about 8.5 CPU min (the runs 415 CPU s at commit 039e976, the block simulations about 90) |
 | model_noise | the same block simulations, then 100,000 bits at 16 dB Eb/N0 | ss | about 4 CPU min |
 | model_interferer | the same block simulations, then the 48 lock runs at +18 dB | ss | about 3.6 CPU min |
 | agreement | the same block simulations, the whole receiver on transistors for 5 us at 30 mV peak of data, differential, with the extracted array, then the model | tt | about 10.5 CPU min (run `agree2`) |
@@ -229,7 +231,7 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 | slicer | slicer flip point against the threshold taps, before and after a trim search, at reltol=1e-4 | tt ss ff | 18 to 20 s |
 | slicer_memory | slicer deciding 20 mV from the threshold a window after a full-scale 1 and after a full-scale 0, with the top-plate residue | tt ss ff | 13 to 15 s |
 | sc_array_pair | extracted array alone: bus P by AC, one pair written and shared (`signoff/sc_array.toml`) | tt ss ff | about 52 CPU s |
-| logic_flow | reads the final reports of `make flow`, which runs once in `make all` | once, at the flow's own slow and fast corners (no_corners) | 1.2 s; the flow 428.9 s user and 15.3 s system CPU, 259 s wall on 2 cores |
+| logic_flow | reads the final reports of `make flow`, which runs once in `make all` | once, at the flow's own slow and fast corners (no_corners) | 1.2 s; the flow 1,166 s user and 22.7 s system CPU, 675 s wall on 2 cores (commit 006b5f3) |
 | slicer_ramp | bias, clock generator, slicer and co-simulated logic on a quasi-static 1 ms ramp with pd low, then after a pd release, 0.25 ns steps (run with `signoff sim`, not in the whole run) | tt ss ff | about 7.7 CPU min |
 
 The receiver decks solve by KLU (`.option klu`). Against ngspice's default Sparse 1.3 on the receiver deck at tt, ss and ff, KLU gave every decision the same and every end-of-window level within 3.7 mV in 0.7 of the time (runs `out_sparse` and `out_klu`, schematic). They run at `.tran 1n` with xtrtol=7, because any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, and by Gear's method. With the trapezoidal rule at that tolerance, ngspice took 0.5 ns steps through a comparator's regeneration and flipped decided latches at ff. At ff with mismatch (seed 2), Gear's method at xtrtol=7 and the trapezoidal rule at the default tolerance agreed on every decision, on the trim codes within 2 and on the end-of-window levels within 7 mV of 186 mV (runs `mmgear_ff` and `mmtight_ff`). An earlier comparison at tt with the trapezoidal rule, against a run at `.tran 0.1n` with ngspice's defaults, read every 1 level 1.6 to 1.7% low and every 0 level 0.4 to 5.3 mV low. Note that a comparison with the model within 10% must allow for such differences.
