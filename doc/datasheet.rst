@@ -137,24 +137,36 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      -
      -
      - extracted array, CI at commit 32c58dc
-   * - slowest lock over 16 edge positions and 3 carrier phases (symbols)
+   * - slowest lock over 16 edge positions and 3 carrier phases, 30 mV (symbols)
      - at most 24
      -
-     - 22.85
+     - 16.54
      -
-     - model, bench model in ``make plots`` at commit 569cd8d
-   * - lock from enable on transistors, 300 mV peak of data, differential, preamble of alternating bits, and bits read after lock
-     -
-     - 9.41 symbols, 12 of 12
-     -
-     -
-     - extracted array, ``make search-lock`` at commit ef4e2ce
+     - model, bench model in ``make plots`` at commit 039e976
    * - fewest correct bits of 1,000 after lock over the same 48 runs
      - 1,000
      -
      - 1,000
      -
      - the same run
+   * - slowest lock over 64 edge positions (the grid and a quarter, half and three quarters of a sample later), carrier 0 to 67.5 degrees, 30 and 100 mV (symbols)
+     - at most 24
+     -
+     - 20.04
+     -
+     - the same run
+   * - wrong or lost bits in the first 100 after lock over the same 512 runs
+     - 0
+     -
+     - 0
+     -
+     - the same run
+   * - lock from enable on transistors, 300 mV peak of data, differential, preamble of alternating bits, and bits read after lock
+     -
+     - SEARCHLOCK
+     -
+     -
+     - extracted array, ``make search-lock`` at commit 039e976
    * - end-of-symbol integrator on a 1, model against transistors (%)
      - at most 10
      - 8.92
@@ -173,12 +185,12 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 54,368
      -
      - model, CI at commit 32c58dc
-   * - logic bench failures in 22 cases, with 10 listed misses, and its checks
+   * - logic bench failures in 25 cases, with 7 listed misses, and its checks
      - 0, at least 100
-     - 0 in 302,255
+     - 0 in 302,225
      -
      -
-     - model at ss parameters, CI at commit 32c58dc
+     - model at ss parameters, ``benches/logic/run_logic_bench.py`` at commit 039e976
    * - logic outputs unknown after reset
      - 0
      - 0
@@ -188,9 +200,9 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
    * - worst setup and hold slack of the routed logic, 5% derate (ns)
      - at least 0
      -
-     - 0.731, 0.615 (ss -40 C 1.6 V)
-     - 3.029, 0.164 (ff -40 C 1.95 V)
-     - ``make flow`` in the CI at commit 32c58dc
+     - 0.516, 0.615 (ss -40 C 1.6 V)
+     - 2.968, 0.164 (ff -40 C 1.95 V)
+     - ``make flow`` at commit 039e976
    * - route DRC and timing violations of the routed logic
      - 0
      -
@@ -230,7 +242,7 @@ These rows of the specification are not met yet. They stand in ``signoff/pending
      - 54,368 at ss, expected to stay unmet
      - model
 
-The search does not always hold the window within one sample of the symbol edge after lock: 40 of 48 model lock runs at ss do (``doc/lock_time.txt``), and the logic bench lists 10 of its 32 cases as misses (late windows after some lock decisions, late lock on 0011 data with no preamble, lock on an idle carrier, and a late lock again after ready falls). Every bit is read correctly in the lock runs. Until the search is mended, you must not rely on lock staying low on an idle carrier.
+The search does not always hold the window within one sample of the symbol edge after lock: 42 of the 48 model lock runs at ss do (``doc/lock_time.txt``) and 283 of the 512 runs between the grid edges, whose windows range from 2 samples early to 4 late. The logic bench lists 7 of its 32 cases as misses (a window 2 samples off after some lock decisions or a clock offset, late lock on 0011 data with no preamble, lock on an idle carrier, and the bit lost while ready is low). Every bit read with lock high is correct in the lock runs. Until the search is mended, you must not rely on lock staying low on an idle carrier.
 
 Curves
 ------

@@ -8,7 +8,7 @@ module batrel_logic #(
     parameter int TRACK_CORRECTION = 1, // single-change score peak to symbol edge, in samples
     parameter int LOCK_SCORE = 200,     // least best sum of five neighbouring scores to assert lock
     parameter int LOCK_MARGIN = 60,     // best sum over every sum centred more than FAR samples away
-    parameter int FAR = 3,
+    parameter int FAR = 3,              // least distance of a far sum from the best, in samples
     parameter int LOCK_CHANGES = 3,     // bit changes seen at the best phase before lock
     parameter int STEP_CHANGES = 4,     // bit changes between tracking steps
     parameter int LEAN_LIMIT = 64,      // early less late neighbour score that steps the window
@@ -314,8 +314,8 @@ module batrel_logic #(
                     if (scoring) begin
                         score[sample] <= scored_value(score[sample], locked);
                         if (locked && sample == phase + 4'(TRACK_CORRECTION) - 4'd1)
-                            lean <= lean + $signed({4'd0, change_increment}) + $signed({7'd0, change_increment[7:3]})
-                                    - (lean >>> LEAN_LEAK);
+                            lean <= lean + $signed({4'd0, change_increment})
+                                    + $signed({7'd0, change_increment[7:3]}) - (lean >>> LEAN_LEAK);
                         else if (locked && sample == phase + 4'(TRACK_CORRECTION) + 4'd1)
                             lean <= lean - $signed({4'd0, change_increment});
 
