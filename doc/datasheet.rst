@@ -163,10 +163,10 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - the same run
    * - lock from enable on transistors, 300 mV peak of data, differential, preamble of alternating bits, and bits read after lock
      -
-     - SEARCHLOCK
+     - 9.41 symbols, 12 of 12, with the search before commit 006b5f3
      -
      -
-     - extracted array, ``make search-lock`` at commit 039e976
+     - extracted array, ``make search-lock`` at commit ef4e2ce, not run again with the present search
    * - end-of-symbol integrator on a 1, model against transistors (%)
      - at most 10
      - 8.92
