@@ -120,6 +120,9 @@ Power-down bench
 Operating point of the logic as kit cells
    With the 2,103 cells of the synthesised logic (21,755 MOSFETs) in the power-down deck, ngspice's default Sparse 1.3 solver was still in dynamic gmin stepping after 10 minutes, when the run ended with exit code -9. The deck now selects KLU (``.option klu``), which reached the operating point by true gmin stepping and finished the 500 ns run in 10.7 minutes. The inputs of the copied cells sit on the receiver's own nodes, and the bench prints their highest levels in power-down. lclk and ready stay low, and the sign and slicer outputs stay at the supply, so every input is static.
 
+Power-down deck past its time limit
+   With the present search the routed logic as kit cells grew from 3,447 to 4,847 cells, and in the fresh-clone CI at commit 223b0a7, on a machine where every bench took about 2.7 times its recorded CPU time, the power-down deck passed its 20-minute limit and ngspice was stopped, so powerdown_current gave no value. The bench's limit is now 60 minutes. A standalone run at tt and 70 C had not finished after 30 CPU minutes, so the row's figure with the present logic is not known yet.
+
 Sense sources in the power-down deck
    Zero-volt sources in series with each block's supply made gmin stepping fail, or left an operating point from which the first time step failed, and one whole run was lost. The bench senses each block through a 1 Ohm resistor instead, which adds no branch and drops microvolts at these currents.
 
