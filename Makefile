@@ -40,12 +40,21 @@ flow: $(BUILD)/flow/batrel_pins.routed.v
 $(BUILD)/flow/batrel_pins.routed.v: $(LOGIC) flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/corner_report.tcl
 	WORK_HOME=$(abspath $(BUILD)/flow) bash flow/run_flow.sh
 
-# the routed logic as kit-cell SPICE, for leakage in power-down
-synth: $(BUILD)/logic/batrel_pins.cells.spice
+# the routed logic in power-down as kit-cell SPICE, one cell for each cell type and pin state, with
+# the state of every net from a gate-level run of the routed netlist in Icarus with pd high
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+synth: $(BUILD)/logic/batrel_pd_cells.spice
 
-$(BUILD)/logic/batrel_pins.cells.spice: $(BUILD)/flow/batrel_pins.routed.v scripts/cells_spice.py
+$(BUILD)/logic/pd_state.vcd: $(BUILD)/flow/batrel_pins.routed.v benches/powerdown/tb_pd_state.sv
 	mkdir -p $(@D)
-	python3 scripts/cells_spice.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(@D)/pd_state $(KIT_CELLS)/verilog/primitives.v \
+		$(KIT_CELLS)/verilog/sky130_fd_sc_hd.v $< benches/powerdown/tb_pd_state.sv
+	cd $(@D) && vvp -n pd_state > pd_state.log
+	test -s $@
+
+$(BUILD)/logic/batrel_pd_cells.spice: $(BUILD)/flow/batrel_pins.routed.v $(BUILD)/logic/pd_state.vcd \
+		scripts/pd_cells_spice.py scripts/cells_spice.py
+	python3 scripts/pd_cells_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $(BUILD)/logic/pd_state.vcd $@
 
 # the sampling array's layout, drawn by its script with klayout.db
 layout: $(BUILD)/layout/sc_array.gds

@@ -1,15 +1,17 @@
 Batrel power-down current
-* pd stays high with the clock running at the pin. The receiver runs its logic through d_cosim,
-* and a copy of the routed logic as kit cells sits on the same input nodes with a supply of its own.
+* pd stays high with the clock running at the pin. The receiver runs its logic through d_cosim. The
+* logic's leakage comes from the routed logic as kit cells, one cell for each cell type and pin state
+* at the pin levels of power-down, each weighed by its number of cells, on a supply of its own. A whole copy of the routed logic's
+* 35,000 FETs needs more memory than the machine's 24 GB, as each kit FET copies its models.
 * Each receiver block draws its supply through a sense resistor of its own.
 
 .param data_mv = 100
 .param carrier_deg = -128
 .param interferer_gain = 3.98
 .include ../circuits/receiver.spice
-.include $ROOT/build/logic/batrel_pins.cells.spice
+.include $ROOT/build/logic/batrel_pd_cells.spice
 
-* KLU reaches the operating point of the routed logic's 2,583 cells in minutes where Sparse 1.3 did not
+* KLU, as in every transient deck of the whole receiver
 .option klu
 
 * split the supply by block, 1 Ohm a block
@@ -59,15 +61,13 @@ xrx vdd_bias vdd_clock vdd_preamp vdd_array vdd_sign vdd_chopper vdd_integrator
 + lock_n dclk_n dout_n trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 az_n slc_n trk_n irst_n integ_n
 + receiver_blocks
 
-* logic as kit cells, inputs on the receiver's own nodes
+* logic as kit cells in its power-down state; v(cells_sum) is its whole current in amperes
 vcells vdd_cells 0 {vdd}
-xcells vdd_cells 0 lclk pd ready sign slice
-+ cells_high0 cells_high1 cells_high2 cells_high3 cells_high4 cells_high5 cells_high6 cells_high7 cells_high8 cells_high9 cells_high10 cells_high11 cells_high12 cells_high13 cells_high14 cells_high15 cells_high16 cells_high17 cells_high18 cells_high19 cells_high20 cells_low0 cells_low1 cells_low2 cells_low3 cells_low4 cells_low5 cells_low6 cells_low7 cells_low8 cells_low9 cells_low10 cells_low11 cells_low12 cells_low13 cells_low14 cells_low15 cells_low16 cells_low17 cells_low18 cells_low19 cells_low20 cells_low21 cells_low22 cells_low23 cells_low24 cells_low25 cells_low26 cells_low27 cells_low28 cells_low29 cells_low30 cells_low31
-+ batrel_pins
+xcells vdd_cells 0 cells_sum batrel_pd_cells
 
 .control
 set xtrtol=7
-save v(vdd) i(vdd) i(vcells) v(lclk) v(ready) v(sign) v(slice)
+save v(vdd) i(vdd) v(cells_sum) v(lclk) v(pd) v(ready) v(sign) v(slice)
 + v(vdd_bias) v(vdd_clock) v(vdd_preamp) v(vdd_array) v(vdd_sign)
 + v(vdd_chopper) v(vdd_integrator) v(vdd_slicer) v(vdd_mux) v(vdd_drivers)
 echo "powerdown: running 250 ns with pd high"
@@ -81,9 +81,9 @@ if reached < 2.49e-7
 else
 * average over two whole clock periods
   meas tran analog_a avg i(vdd) from=125n to=250n
-  meas tran cells_a avg i(vcells) from=125n to=250n
+  meas tran cells_a avg v(cells_sum) from=125n to=250n
   let analog_ua = -analog_a*1e6
-  let logic_ua = -cells_a*1e6
+  let logic_ua = cells_a*1e6
   let pd_ua = analog_ua + logic_ua
 
 * split the receiver's share by block, from each sense resistor's drop
@@ -134,23 +134,31 @@ else
   echo "logic_ua = $&logic_ua"
   echo "share_sum_ua = $&share_sum_ua"
 
-* withhold the total when the shares miss it by more than 1 nA
-* A gap means a current path outside the sense resistors, so the total would have no owner.
-  if share_gap_ua < 1e-3
-    echo "pd_ua = $&pd_ua"
-  else
-    echo "powerdown: the block shares miss the total by $&share_gap_ua uA, pd_ua withheld"
-  end
-
-* print the highest level of each logic input in power-down
+* the logic's state was taken with lclk, ready and slice low and pd and sign high
+* (benches/powerdown/tb_pd_state.sv); a receiver pin away from that level leaves it without owner
   meas tran lclk_max max v(lclk) from=125n to=250n
   meas tran ready_max max v(ready) from=125n to=250n
-  meas tran sign_max max v(sign) from=125n to=250n
   meas tran slice_max max v(slice) from=125n to=250n
+  meas tran pd_min min v(pd) from=125n to=250n
+  meas tran sign_min min v(sign) from=125n to=250n
   echo "lclk_max_v = $&lclk_max"
   echo "ready_max_v = $&ready_max"
-  echo "sign_max_v = $&sign_max"
   echo "slice_max_v = $&slice_max"
+  echo "pd_min_v = $&pd_min"
+  echo "sign_min_v = $&sign_min"
+  let high_floor = v(vdd)[0] - 0.1
+
+* withhold the total when the shares miss it by more than 1 nA
+* A gap means a current path outside the sense resistors, so the total would have no owner.
+  if share_gap_ua >= 1e-3
+    echo "powerdown: the block shares miss the total by $&share_gap_ua uA, pd_ua withheld"
+  else
+    if lclk_max > 0.1 or ready_max > 0.1 or slice_max > 0.1 or pd_min < high_floor or sign_min < high_floor
+      echo "powerdown: a logic input is not at the level of the logic's power-down state, pd_ua withheld"
+    else
+      echo "pd_ua = $&pd_ua"
+    end
+  end
 end
 .endc
 .end

@@ -133,10 +133,10 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - extracted array, CI at commit 32c58dc
    * - power-down current, clock running, 70 C (uA)
      - at most 2
-     - 0.56
+     - 0.572
      -
      -
-     - extracted array, CI at commit 32c58dc
+     - schematic with extracted array, logic as kit cells weighed by pin state, ``signoff sim`` at the commit that brought the weighed cells
    * - slowest lock over 16 edge positions and 3 carrier phases, 30 mV (symbols)
      - at most 24
      -

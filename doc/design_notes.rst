@@ -120,8 +120,8 @@ Power-down bench
 Operating point of the logic as kit cells
    With the 2,103 cells of the synthesised logic (21,755 MOSFETs) in the power-down deck, ngspice's default Sparse 1.3 solver was still in dynamic gmin stepping after 10 minutes, when the run ended with exit code -9. The deck now selects KLU (``.option klu``), which reached the operating point by true gmin stepping and finished the 500 ns run in 10.7 minutes. The inputs of the copied cells sit on the receiver's own nodes, and the bench prints their highest levels in power-down. lclk and ready stay low, and the sign and slicer outputs stay at the supply, so every input is static.
 
-Power-down deck past its time limit
-   With the present search the routed logic as kit cells grew from 3,447 to 4,847 cells, and in the fresh-clone CI at commit 223b0a7, on a machine where every bench took about 2.7 times its recorded CPU time, the power-down deck passed its 20-minute limit and ngspice was stopped, so powerdown_current gave no value. The bench's limit is now 60 minutes. A standalone run at tt and 70 C had not finished after 30 CPU minutes, so the row's figure with the present logic is not known yet.
+Power-down deck out of memory
+   With the present search the routed logic grew from 3,447 to 4,847 cells (34,927 FETs), and the power-down deck, which carried a whole copy of it, was stopped with exit code -9 in the fresh-clone CI at commit 223b0a7, which gave the bench's 20-minute limit as the cause. A standalone run at tt and 70 C with a 60-minute limit reached 22 GB and was stopped by the kernel's out-of-memory killer after 15 minutes, before its transient began. The kit's FET models sit inside subcircuits, which ngspice copies for every instance: 800 inverters took 1.08 GB in ngspice's hs mode, about 0.7 MB a FET, so the whole copy cannot fit in the machine's 24 GB. The deck now takes the logic as one kit cell for each cell type and pin state in power-down (3,671 cells in 210 states), with the state of every net from a gate-level run of the routed netlist in Icarus with pd high, and weighs each cell's current by its count. Every register is held by its asynchronous reset or set in power-down, so the states need no clock. On a slice of 150 cells the weighed cells and a whole copy agree within 0.01% (``tests/netlist/test_pd_cells_kit.py``). The deck now withholds its total when a receiver pin to the logic is more than 0.1 V from the level the state was taken at, and it runs in about 70 CPU s and 2.5 GB.
 
 Sense sources in the power-down deck
    Zero-volt sources in series with each block's supply made gmin stepping fail, or left an operating point from which the first time step failed, and one whole run was lost. The bench senses each block through a 1 Ohm resistor instead, which adds no branch and drops microvolts at these currents.

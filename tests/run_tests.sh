@@ -51,6 +51,10 @@ python3 -m unittest tests/power/test_logic_power.py; record power_script $?
 echo "running the kit-cell netlist writer's tests"
 python3 -m unittest tests/netlist/test_cells_spice.py; record cells_spice $?
 
+echo "running the power-down cell writer's tests, and its weighed cells against a whole copy on the kit"
+python3 -m unittest tests/netlist/test_pd_cells_spice.py; record pd_cells_spice $?
+python3 -m unittest tests/netlist/test_pd_cells_kit.py; record pd_cells_kit $?
+
 echo "running the flow figures reader's tests"
 python3 -m unittest tests/flow/test_flow_figures.py; record flow_figures $?
 

@@ -38,7 +38,7 @@ The sampling array is drawn (`make layout`, `scripts/sc_array_layout.py`) and si
 | bias_startup, bias with a lumped replica of its loads, current within 5% after pd release or a supply ramp (ns) | at most 500 | 60.2 | 75.7 | 46.9 | schematic |
 | test_mux_ron, largest on-resistance from 0.4 to 1.4 V (Ohm) | at most 2,000 | | 1,349 | | schematic |
 | active_power, receiver running, one symbol from 1.6 us after enable (mW) | at most 3.4 | 1.85 with the routed logic of the present search (CI at commit 223b0a7), 1.72 before it (CI at commit 32c58dc), 1.45 with the plain synthesis | | | extracted array |
-| powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 0.56 (CI at commit 32c58dc) | | | extracted array |
+| powerdown_current, pd high with the clock running, at 70 C (uA) | at most 2 | 0.572 (`signoff sim` at this landing) | | | extracted array |
 
 The receiver bench places each corner's symbol edges from its first window, so that the window's guard slot takes the last sample before the edge and its first integrated slot the first sample after it, and prints that offset (first_window_offset = -1 at tt, ss and ff). It reads each bit at dclk's rising edge and counts a lost, repeated or extra bit as an error. The integrator's level at the end of each window, where the slicer stops tracking it, is at least 723, 677 and 702 mV for a 1 at tt, ss and ff, at most 14.2, 30.2 and 11.8 mV for a 0, against thresholds (th_p - th_n) of 112.5, 107.1 and 118.7 mV. Lock did not rise within the 10 us.
 
@@ -64,22 +64,22 @@ The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV peak of data, diffe
 | slicer trim code | 16 | 26 | 23 | 9 | 29 | 27 | 16 | 20 | 15 |
 | correct bits of 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
 
-The active power is 1.170 mW from the receiver on transistors (650 uA, the logic's output drivers included) and 0.557 mW from the logic, 1.727 mW in all (`signoff sim signoff/batrel.toml power --corner tt` at this landing, extracted array). The logic's share is OpenSTA's report_power on the routed netlist with its extracted wires and the switching activity of a 2.6 us gate-level run in Icarus. The clock tree takes 0.261 mW of it, and the registers 0.249 mW. The same activity run and report_power on the plain Yosys synthesis of this logic, which has no clock tree and no wires, gave 0.282 mW, and the whole CI run at 44630c4 read 0.280 mW there. In power-down each block's supply runs through its own 1 Ohm sense resistor, and the logic is a copy as kit cells on the receiver's own input nodes.
+The active power is 1.170 mW from the receiver on transistors (650 uA, the logic's output drivers included) and 0.557 mW from the logic, 1.727 mW in all (`signoff sim signoff/batrel.toml power --corner tt` at this landing, extracted array). The logic's share is OpenSTA's report_power on the routed netlist with its extracted wires and the switching activity of a 2.6 us gate-level run in Icarus. The clock tree takes 0.261 mW of it, and the registers 0.249 mW. The same activity run and report_power on the plain Yosys synthesis of this logic, which has no clock tree and no wires, gave 0.282 mW, and the whole CI run at 44630c4 read 0.280 mW there. In power-down each block's supply runs through its own 1 Ohm sense resistor. The logic is taken as one kit cell for each cell type and pin state of the routed netlist in power-down (3,671 cells with devices in 210 states), each weighed by its number of cells: `make synth` takes the level of every net from a gate-level run of the routed netlist in Icarus with pd high (every register held by its asynchronous reset or set), with the pin levels that the deck then checks on the receiver (lclk, ready and slice low, pd and sign high). A whole copy of the routed logic's 34,927 FETs does not fit in the machine's 24 GB of memory, because every kit FET copies its models (about 0.7 MB a FET). On a slice of 150 cells the weighed cells and a whole copy agree within 0.01% (`tests/netlist/test_pd_cells_kit.py`).
 
 | Block | Power-down current at tt and 70 C (uA) |
 |---|---|
 | sampling array, 20 units and 40 select drivers, extracted | 0.306 |
 | clock generator | 0.144 |
+| logic as kit cells, weighed by pin state | 0.045 |
 | logic output drivers, 14 | 0.030 |
-| logic as kit cells | 0.028 |
 | slicer | 0.025 |
 | sign comparator | 0.015 |
 | chopper | 0.010 |
 | test mux | 0.004 |
 | bias, preamp and integrator | under 0.006 each |
-| total (pd_ua) | 0.555 |
+| total (pd_ua) | 0.572 |
 
-The table comes from the CI run at 44630c4 with the plain synthesis. With the routed logic and its taps, the same bench reads 0.026 uA for the logic as kit cells and 0.554 uA in all (`signoff sim signoff/batrel.toml powerdown --corner tt` at this landing, 607 CPU s).
+The table comes from `signoff sim signoff/batrel.toml powerdown --corner tt --at temp=70` on the schematic with the extracted array, at this landing (67 CPU s, 2.5 GB). The whole copy of the smaller routed logic of commit 44630c4 read 0.026 uA for the logic and 0.554 uA in all.
 
 ### The real-number model
 
@@ -193,7 +193,7 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 
 ## Running it
 
-You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA as `sta`, OpenROAD, KLayout, make, g++, python3), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the klayout module as `$PYTHON_EXE`, the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic, the pin-order test library, the routed logic (Verilog for power, kit-cell SPICE for the power-down bench), the array's layout and its extracted netlist with
+You need the machine's EDA tools on the PATH (ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA as `sta`, OpenROAD, KLayout, make, g++, python3), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the klayout module as `$PYTHON_EXE`, the SKY130 kit under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which this project needs and does not ship. Build the co-simulated logic, the pin-order test library, the routed logic (Verilog for power, and for the power-down bench kit-cell SPICE with one cell for each cell type and pin state), the array's layout and its extracted netlist with
 
     make all
 
@@ -203,7 +203,7 @@ and run the project's tests and `signoff run` on every configuration in `signoff
 
 `signoff` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. While you work on one bench, `signoff sim signoff/batrel.toml BENCH --corner tt` runs it at one corner. `make layout-png` draws `doc/sc_array_layout.png` again. `make search SEARCH_ARGS=FILE` and `make ber` run the model's longer records (see above). `make plots` runs the agreement bench at tt and the model bench at ss with `signoff sim` (about 15 CPU minutes) and draws the datasheet's integrator and lock-time curves. `make crossings` runs the block benches once at the crossings of the supply, temperature and passive ranges (ss at 1.7 V and 0 C with high and with low resistors and capacitors, ff at 1.7 V and 70 C, and ff with high ones), about 31 CPU minutes outside CI, and writes `crossings/results.txt`. Its results predate the drawn array.
 
-The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the flow figures reader, the kit-cell netlist writer, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script, the bit error table, the logic bench's readers and the datasheet plots' readers against known inputs and garbled ones. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. A bit given up before lock, where the lock decision jumps two or more samples earlier, is counted apart. Six of its twelve cases are listed misses: the lock decision claimed at 4 samples earlier moves 3, and in the five tracking cases tracking ends one sample from the claimed move, while every bit is read. The sign-off runs also plant four faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch. `tests/faults/read_pointer.patch` reads the keep unit one unit early, so each compare subtracts the sample 17 periods back, and the row logic_bench must then fail (a copy run straight made 108,481 failures).
+The project's own tests (`make test`) check every logic pin through d_cosim with a walking one, run the window-move bench `tests/logic/tb_moves.sv` in Icarus, and check the power script's readers, the flow figures reader, the kit-cell netlist writers, the coupling lumping, the model's parameter fits, the model runner's and the agreement's readers, the edge search cases' script, the bit error table, the logic bench's readers and the datasheet plots' readers against known inputs and garbled ones. They also run a slice of 150 cells of the routed logic in power-down in ngspice twice, cell by cell and as weighed cells of each pin state, and require the two supply currents to agree within 1%. The window-move bench moves the window by the lock decision (1, 2 and 5 samples later, 1, 2 and 4 earlier) and by tracking, reads every bit on dclk, and counts lost, repeated and wrong bits and any slice of a short window. A bit given up before lock, where the lock decision jumps two or more samples earlier, is counted apart. Six of its twelve cases are listed misses: the lock decision claimed at 4 samples earlier moves 3, and in the five tracking cases tracking ends one sample from the claimed move, while every bit is read. The sign-off runs also plant four faults in copies of the project. `tests/faults/coupling_cap.patch` gives the preamp's input coupling capacitors the bias capacitor's size (about 0.2 pF for 2 pF), which the model's parameters carry into the model, and the row model_bits must then fail at ss. `tests/faults/cascode_width.patch` types the integrator's PMOS cascodes as w=400 for w=40, and the row ota_phase_margin must then fail at every corner (the phase margin fell from 64.4 to 42.0 degrees at tt). `tests/faults/compare_crossed.patch` joins the compare units to bus P crossed in the layout script, which LVS must catch. `tests/faults/read_pointer.patch` reads the keep unit one unit early, so each compare subtracts the sample 17 periods back, and the row logic_bench must then fail (a copy run straight made 108,481 failures).
 
 ## Benches and CPU time
 
@@ -214,7 +214,7 @@ The times are the wall time of each run in the whole sign-off run at commit 4463
 | receiver | whole receiver from enable, 10.55 us, 100 mV peak of data, differential, interferer at +12 dB, window one sample early, extracted array | tt ss ff | 15.5 to 16.5 min |
 | mismatch | whole receiver from enable, 6.55 us, 30 mV peak of data, differential, interferer at +12 dB, three seeds, extracted array | tt ss ff | 9.0 to 10.4 min |
 | power | whole receiver from enable, 2.6 us, then the logic's gate-level activity run and OpenSTA | tt | 3.8 min |
-| powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells, 250 ns | tt at 70 C | 6.8 min |
+| powerdown | whole receiver with pd high at 70 C, each block's supply through a 1 Ohm sense resistor, and the logic as kit cells weighed by pin state, 250 ns | tt at 70 C | 67 CPU s with `signoff sim` |
 | array | bias, clock generator, preamp, extracted array with timed selects, sign comparator, chopper and integrator, 2.6 us | tt ss ff | 3.9 to 4.1 min |
 | model | block simulations at the corner (preamp AC and noise, start-up and clock timing, array pairs through the integrator, comparator flip points and noise), then 48 lock runs of 1,060 symbols and 512 short runs on the model in Icarus | ss | about 8.5 CPU min (the runs 415 CPU s at commit 039e976, the block simulations about 90) |
 | model_noise | the same block simulations, then 100,000 bits at 16 dB Eb/N0 | ss | about 4 CPU min |
