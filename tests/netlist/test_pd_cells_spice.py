@@ -5,20 +5,10 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cells_spice  # noqa: E402
 import pd_cells_spice  # noqa: E402
-
-KIT = """* cells
-.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-.ends
-.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
-X0 VGND D Q VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-.ends
-.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
-.ends
-"""
+from test_cells_spice import KIT  # noqa: E402  the same three kit cells
 
 NETLIST = """module top (in_bits,
     out_bits);
