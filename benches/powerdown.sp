@@ -1,8 +1,9 @@
 Batrel power-down current
 * pd stays high with the clock running at the pin. The receiver runs its logic through d_cosim. The
 * logic's leakage comes from the routed logic as kit cells, one cell for each cell type and pin state
-* at the pin levels of power-down, each weighed by its number of cells, on a supply of its own. A whole copy of the routed logic's
-* 35,000 FETs needs more memory than the machine's 24 GB, as each kit FET copies its models.
+* at the pin levels of power-down, each weighed by its number of cells, on a supply of its own. A
+* whole copy of the routed logic's 34,927 FETs needs more memory than the machine's 24 GB, as each
+* kit FET copies its models.
 * Each receiver block draws its supply through a sense resistor of its own.
 
 .param data_mv = 100
