@@ -136,7 +136,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 0.572
      -
      -
-     - schematic with extracted array, logic as kit cells weighed by pin state, ``signoff sim`` at the commit that brought the weighed cells
+     - extracted array, logic as kit cells weighed by pin state, CI at commit cb56827
    * - slowest lock over 16 edge positions and 3 carrier phases, 30 mV (symbols)
      - at most 24
      -
