@@ -3,7 +3,7 @@
 
 With pd high every register is held by its asynchronous reset or set and the clock stops, so each
 static CMOS cell leaks a current set by its cell type and the levels on its pins. The kit's FET
-models sit inside subcircuits that each instance copies, about 0.7 MB a FET, so the 35,000 FETs of
+models sit inside subcircuits that each instance copies, about 0.7 MB a FET, so the 34,927 FETs of
 the whole routed logic do not fit in the machine's 24 GB. This writes one cell of each type and pin
 state, its inputs tied to the rails at the levels of a gate-level run in power-down, its outputs
 left to the cell, and its supply through a zero-volt source of its own. A current-controlled

@@ -79,7 +79,7 @@ The active power is 1.170 mW from the receiver on transistors (650 uA, the logic
 | bias, preamp and integrator | under 0.006 each |
 | total (pd_ua) | 0.572 |
 
-The table comes from `signoff sim signoff/batrel.toml powerdown --corner tt --at temp=70` on the schematic with the extracted array, at this landing (67 CPU s, 2.5 GB). The whole copy of the smaller routed logic of commit 44630c4 read 0.026 uA for the logic and 0.554 uA in all.
+The table comes from `signoff sim signoff/batrel.toml powerdown --corner tt --at temp=70` on the schematic with the extracted array, at commit cb56827 (67 CPU s, 2.5 GB); the whole CI at that commit read the same. The whole copy of the smaller routed logic of commit 44630c4 read 0.026 uA for the logic and 0.554 uA in all.
 
 ### The real-number model
 
