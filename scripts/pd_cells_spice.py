@@ -83,6 +83,19 @@ def read_vcd(text):
     return values
 
 
+def has_devices(body):
+    """Whether a kit cell's subcircuit holds a device; a tap holds none."""
+    return bool(re.search(r"(?m)^\s*[XxMm]\S*\s", body.split("\n", 1)[1]))
+
+
+def net_level(values, net):
+    """The level of a net, a one-bit bus taken from the dump, which gives it without range."""
+    level = values.get(net)
+    if level is None and net.endswith("[0]"):
+        level = values.get(net[:-3])
+    return level
+
+
 def pin_states(instances, kit, values):
     """Each cell's type and pin levels, inputs and outputs alike, and how many cells share them."""
     states = Counter()
@@ -90,8 +103,8 @@ def pin_states(instances, kit, values):
         if cell not in kit:
             raise ValueError(f"cell {cell} is not in the kit netlist")
         order, body = kit[cell]
-        if not re.search(r"(?m)^\s*[XxMm]\S*\s", body.split("\n", 1)[1]):
-            continue                                      # no device, such as a tap
+        if not has_devices(body):
+            continue
         levels = []
         for pin in order:
             if pin in SUPPLY:
@@ -102,9 +115,7 @@ def pin_states(instances, kit, values):
                 continue
             if net is None:
                 raise ValueError(f"{name}: input {pin} of {cell} is not connected")
-            level = values.get(net)
-            if level is None and net.endswith("[0]"):
-                level = values.get(net[:-3])      # a one-bit bus, which the dump gives without range
+            level = net_level(values, net)
             if level not in ("0", "1"):
                 raise ValueError(f"{name}: net {net} on pin {pin} is {level or 'missing'} in power-down")
             levels.append((pin, level))

@@ -40,7 +40,7 @@ def whole_copy(instances, kit, values):
             elif pins[pin] in driven:
                 nodes.append("n_" + cells_spice.node_name(pins[pin]))
             else:
-                level = values.get(pins[pin], values.get(pins[pin][:-3]) if pins[pin].endswith("[0]") else None)
+                level = pd_cells_spice.net_level(values, pins[pin])
                 nodes.append("vdd_whole" if level == "1" else "0")
         lines.append(f"xw{count} " + " ".join(nodes) + f" {cell}")
     return lines
@@ -53,8 +53,7 @@ class WeighedAgainstWhole(unittest.TestCase):
         _, _, instances = cells_spice.read_netlist(NETLIST.read_text())
         kit = cells_spice.read_kit((KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text())
         values = pd_cells_spice.read_vcd(DUMP.read_text())
-        with_devices = [inst for inst in instances
-                        if re.search(r"(?m)^\s*[XxMm]\S*\s", kit[inst[0]][1].split("\n", 1)[1])]
+        with_devices = [inst for inst in instances if pd_cells_spice.has_devices(kit[inst[0]][1])]
         chosen = with_devices[:CELLS]
         states = pd_cells_spice.pin_states(chosen, kit, values)
         weighed = pd_cells_spice.write_spice(states, kit, "slice")
