@@ -136,7 +136,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 0.572
      -
      -
-     - extracted array, logic as kit cells weighed by pin state, CI at commit cb56827
+     - schematic with the extracted array, logic as kit cells weighed by pin state, CI at commit cb56827
    * - slowest lock over 16 edge positions and 3 carrier phases, 30 mV (symbols)
      - at most 24
      -

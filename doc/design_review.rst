@@ -101,7 +101,7 @@ Review of the first landing
    * - R4
      - medium
      - Power-down current was never measured.
-     - Measured and mended. Each block's supply runs through its own 1 Ohm sense resistor. At tt and 70 C the clock generator drew 0.99 of 1.39 uA, because its bias-starved delay nodes floated near 1.4 V in power-down (33 uA at ff). The long-channel inverter chain that replaced them holds every node, and the array's 20 units and 40 select drivers draw 0.29 uA. The new figures are in the README.
+     - Measured and mended. Each block's supply runs through its own 1 Ohm sense resistor. At tt and 70 C the clock generator drew 0.99 of 1.39 uA, because its bias-starved delay nodes floated near 1.4 V in power-down (33 uA at ff). The long-channel inverter chain that replaced them holds every node, and the array's 20 units and 40 select drivers draw 0.29 uA. The new figures are in the README. The logic's share now comes from one kit cell for each cell type and pin state of the routed logic in power-down, weighed by count, because a whole copy no longer fits in memory; 0.045 of 0.572 uA (CI at commit cb56827, schematic with the extracted array).
      - ``powerdown`` bench, each block's share (row powerdown_current).
    * - R5
      - high
