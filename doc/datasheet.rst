@@ -77,7 +77,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 4, 4, 4
      - 4, 4, 4
      - extracted array
-   * - lowest 1 level and highest 0 level of the integrator at 100 mV (mV)
+   * - lowest 1 level and highest 0 level of the integrator at 100 mV peak of data, differential (mV)
      -
      - 723, 14.2
      - 677, 30.2
@@ -137,7 +137,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      -
      -
      - schematic with the extracted array, logic as kit cells weighed by pin state, CI at commit cb56827
-   * - slowest lock over 16 edge positions and 3 carrier phases, 30 mV (symbols)
+   * - slowest lock over 16 edge positions and 3 carrier phases, 30 mV peak of data, differential (symbols)
      - at most 24
      -
      - 16.54
@@ -149,7 +149,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 1,000
      -
      - the same run
-   * - slowest lock over 64 edge positions (the grid and a quarter, half and three quarters of a sample later), carrier 0 to 67.5 degrees, 30 and 100 mV (symbols)
+   * - slowest lock over 64 edge positions (the grid and a quarter, half and three quarters of a sample later), carrier 0 to 67.5 degrees, 30 and 100 mV peak of data, differential (symbols)
      - at most 24
      -
      - 20.04
@@ -161,7 +161,7 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - 0
      -
      - the same run
-   * - lock from enable on transistors, 300 mV peak of data, differential, preamble of alternating bits, and bits read after lock
+   * - lock from enable on transistors, 300 mV peak of data, differential, a preamble of 12 alternating bits (1, 0, 1, 0), and bits read after lock
      -
      - 9.41 symbols, 12 of 12, with the search before commit 006b5f3
      -
@@ -247,7 +247,7 @@ The search does not always hold the window within one sample of the symbol edge 
 Curves
 ------
 
-The integrator output over the first symbols after enable, on transistors and on the model with the same stimulus (30 mV, bits 1 1 0 after start-up, interferer at +12 dB). The dotted lines are the symbol edges. A 1 climbs to about 230 mV and a 0 stays near zero, against a threshold of about 112 mV at tt.
+The integrator output over the first symbols after enable, on transistors and on the model with the same stimulus (30 mV peak of data, differential, bits 1 1 0 after start-up, interferer at +12 dB). The dotted lines are the symbol edges. A 1 climbs to about 230 mV and a 0 stays near zero, against a threshold of about 112 mV at tt.
 
 .. image:: integrator.png
 

@@ -52,7 +52,7 @@ The same deck was run once at 300 mV peak of data, differential, with `signoff s
 | first_window_offset | -1 | -1 | -1 |
 | correct bits with the slicer before its memory fix | | 6 | |
 
-On the extracted array the same 300 mV deck read 8 of 8 at tt, ss and ff (run `out_x300`, at commit 6161060).
+On the extracted array the same deck at 300 mV peak of data, differential, read 8 of 8 at tt, ss and ff (run `out_x300`, at commit 6161060).
 
 The mismatch bench sends the bits 0 0 1 1 after a 1 at 30 mV peak of data, differential, so the four bits hold every transition.
 
@@ -89,9 +89,9 @@ Every model bench first runs `model/parameters.py` at its corner, which simulate
 
 | Model row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| model_lock, slowest lock from enable over 16 edge positions and 3 carrier phases (symbols) | at most 24 | 16.54 | ss | model |
+| model_lock, slowest lock from enable over 16 edge positions and 3 carrier phases, 30 mV peak of data, differential (symbols) | at most 24 | 16.54 | ss | model |
 | model_bits, fewest correct bits of 1,000 after lock over the same 48 runs | at least 1,000 | 1,000 | ss | model |
-| model_lock_between_edges, slowest lock over 64 edge positions, carrier 0 to 67.5 degrees, 30 and 100 mV (symbols) | at most 24 | 20.04 | ss | model |
+| model_lock_between_edges, slowest lock over 64 edge positions, carrier 0 to 67.5 degrees, 30 and 100 mV peak of data, differential (symbols) | at most 24 | 20.04 | ss | model |
 | model_bits_between_edges, wrong or lost bits in the first 100 after lock over the same 512 runs | at most 0 | 0 | ss | model |
 | model_agreement, largest difference of the end-of-symbol integrator on a 1, model against transistors (%) | at most 10 | 8.92 | tt | model and extracted array |
 | the same on the 0, in mV (printed, not judged) | | 1.20 | tt | model and extracted array |
@@ -119,9 +119,9 @@ The model's bit error rate against Eb/N0 at ss (`make ber`, `doc/ber.txt`) is 0.
 
 ![bit error rate against Eb/N0](doc/ber.png)
 
-The lock run starts from each of the 16 edge positions within a symbol with the carrier 0, 22.5 and 45 degrees off the samples' zero crossings, at 30 mV peak of data, differential (the bottom of the input range) with the interferer at +12 dB. It sends a preamble of 24 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge) and then PRBS data, and counts the bits read on dclk from the rise of lock, a lost or repeated bit as an error. The same bench then runs 512 short cases: the 16 grid edges, each also moved a quarter, a half and three quarters of a sample later, with the carrier 0, 22.5, 45 and 67.5 degrees off the zero crossings, at 30 and 100 mV, each counting the first 100 bits after lock, where a window still on its way to its phase would read wrong. The lock decision moves the window to its phase at once, and the lock pin rises with the bit of the first window that began on that phase. The agreement bench runs the whole receiver on transistors at tt for 5 us at 30 mV peak of data, differential (bits 1, 1, 0 after start-up) and the model with the same stimulus, and compares the integrator where the slicer holds it. Its figure is the largest difference on a 1 as a share of the transistor value. A 0 ends within a few millivolts of zero, where a share means nothing, so its difference is printed in millivolts.
+The lock run starts from each of the 16 edge positions within a symbol with the carrier 0, 22.5 and 45 degrees off the samples' zero crossings, at 30 mV peak of data, differential (the bottom of the input range) with the interferer at +12 dB. It sends a preamble of 24 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge) and then PRBS data, and counts the bits read on dclk from the rise of lock, a lost or repeated bit as an error. The same bench then runs 512 short cases: the 16 grid edges, each also moved a quarter, a half and three quarters of a sample later, with the carrier 0, 22.5, 45 and 67.5 degrees off the zero crossings, at 30 and 100 mV peak of data, differential, each counting the first 100 bits after lock, where a window still on its way to its phase would read wrong. The lock decision moves the window to its phase at once, and the lock pin rises with the bit of the first window that began on that phase. The agreement bench runs the whole receiver on transistors at tt for 5 us at 30 mV peak of data, differential (bits 1, 1, 0 after start-up) and the model with the same stimulus, and compares the integrator where the slicer holds it. Its figure is the largest difference on a 1 as a share of the transistor value. A 0 ends within a few millivolts of zero, where a share means nothing, so its difference is printed in millivolts.
 
-`make search SEARCH_ARGS=FILE` runs the edge search cases of the design review (preamble of alternating bits, PRBS of three seeds, 0011 pairs, an idle carrier then data, a single transition, an idle carrier alone, 1,000 zeros with noise then data, and a clock offset of +200 and -200 ppm) from every edge position and carrier phase, about 11 CPU minutes, and writes `model/search_results.txt`. It has not yet been run with block-simulated parameters on the landed logic. A search tuned on placeholder parameters (scores summed over four phases, a relative lock margin, tracking from the same estimate) locked later on the slow corner's block-simulated parameters (38 against 21 symbols) and was not taken. `make ber` sweeps Eb/N0 from 16 to 30 dB at ss, 100,000 bits a point, and writes `doc/ber.txt` and `doc/ber.png`.
+`make search SEARCH_ARGS=FILE` runs the edge search cases of the design review (a preamble of 24 alternating bits, PRBS of three seeds, 0011 pairs, an idle carrier then data, a single transition, an idle carrier alone, 1,000 zeros with noise then data, and a clock offset of +200 and -200 ppm) from every edge position and carrier phase, about 11 CPU minutes, and writes `model/search_results.txt`. It has not yet been run with block-simulated parameters on the landed logic. A search tuned on placeholder parameters (scores summed over four phases, a relative lock margin, tracking from the same estimate) locked later on the slow corner's block-simulated parameters (38 against 21 symbols) and was not taken. `make ber` sweeps Eb/N0 from 16 to 30 dB at ss, 100,000 bits a point, and writes `doc/ber.txt` and `doc/ber.png`.
 
 ### The logic bench
 
@@ -138,7 +138,7 @@ Records too long for CI are make targets whose results are committed under `reco
 | `make window-offset` | DR1 | receiver at 100 mV peak of data, differential, with the first window one sample early and one late, carrier 0 and 45 degrees from the zero-crossing placement, ss and ff | 8 of 8 bits in all 8 runs, least margin 76.9 mV against 107.1 mV (ss, early, 0 degrees), commit d1add49 | 13 to 16 min a run |
 | `make startup-phase` | DR3 | receiver at tt with pd released at 16 points over one clock period | no pointer error in any run, commit d1add49 | 3.7 to 4.8 min a run |
 | `make array-mismatch` | DR6 | extracted array, sign comparator, chopper and integrator with mismatch, seeds 1 to 30, over a 0 and a 1 at 30 mV peak of data, differential, ff | every sample holds, least margins 93.3 mV on the 0 and 45.8 mV on the 1, commit ea85805 | 124.8 min for the 30 |
-| `make search-lock` | R13 | receiver at tt from enable through a preamble of alternating bits until lock, then data, at 300 mV peak of data, differential | lock after 9.41 symbols, 12 of 12 bits after lock, first window after lock at offset -1, commit ef4e2ce, with the search before commit 006b5f3; a run with the present search was stopped after 64 CPU minutes to leave the machine to CI, so it is not recorded | 43.9 min |
+| `make search-lock` | R13 | receiver at tt from enable through a preamble of 12 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge), then data, at 300 mV peak of data, differential | lock after 9.41 symbols, 12 of 12 bits after lock, first window after lock at offset -1, commit ef4e2ce, with the search before commit 006b5f3; a run with the present search was stopped after 64 CPU minutes to leave the machine to CI, so it is not recorded | 43.9 min |
 
 ### The drawn array
 
