@@ -162,7 +162,7 @@ plots: all $(PLOT_PYTHON)
 	$(PLOT_PYTHON) scripts/datasheet_plots.py lock $(BUILD)/plots/model/spec/model/ss/command.log doc/lock_time.txt doc/lock_time.png \
 	    --source "bench model at ss, $$source" --title "Batrel model at ss, lock time by starting phase"
 
-# R13: the whole receiver at tt from enable until lock, then data at 300 mV, about 35 CPU
+# R13: the whole receiver at tt from enable until lock, then data at 300 mV, about 74 CPU
 # minutes outside CI, its lines committed in records/search_lock.txt
 search-lock: all
 	@mkdir -p $(BUILD)/search_lock

@@ -163,10 +163,10 @@ Unless a line says otherwise, the figures come from the whole sign-off run in a 
      - the same run
    * - lock from enable on transistors, 300 mV peak of data, differential, a preamble of 12 alternating bits (1, 0, 1, 0), and bits read after lock
      -
-     - 9.41 symbols, 12 of 12, with the search before commit 006b5f3
+     - 9.41 symbols, 12 of 12
      -
      -
-     - extracted array, ``make search-lock`` at commit ef4e2ce, not run again with the present search
+     - extracted array, ``make search-lock`` at commit c3477d0
    * - end-of-symbol integrator on a 1, model against transistors (%)
      - at most 10
      - 8.92

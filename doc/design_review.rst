@@ -159,8 +159,8 @@ Review of the corner work
    * - R13
      - high
      - The rig's symbol edges were fixed while the first window follows the corner's ready, so at 300 mV the first integrated slot took a pair of the previous symbol and read every 0 after a 1 at about 276 mV at tt. The rigs place each corner's edges from its first window, and the clock starts 12.5 ns after enable so that ready sits at least 12 ns from a logic clock edge at every corner.
-     - Fixed. The receiver deck prints first_window_offset = -1 at tt, ss and ff, and reads 8 of 8 bits at 100 and at 300 mV at every corner (runs ``out_r13b`` and ``out_s300``, schematic). Lock did not rise within the 10 us in these runs. In the review's runs it rose only with moved edges at ss and ff and moved the window in directions that do not follow the edge, so the search stays to be tuned on the model (R5).
-     - ``receiver`` bench at every corner (first_window_offset and every level). The 300 mV runs with ``signoff sim``, recorded in the README. ``make search-lock``: the whole receiver at tt from enable through an alternating preamble at 300 mV locked after 9.41 symbols, read all 12 bits whose dclk came after lock, and placed the first window after lock at offset -1, its guard slot on the last sample before the edge (``records/search_lock.txt``, commit ef4e2ce, extracted array, 43.9 CPU minutes). That record was made with the search before commit 006b5f3 and is not yet repeated with the present one.
+     - Fixed. The receiver deck prints first_window_offset = -1 at tt, ss and ff, and reads 8 of 8 bits at 100 and at 300 mV at every corner (runs ``out_r13b`` and ``out_s300``, schematic). Lock did not rise within the 10 us in these runs. In the review's runs it rose only with moved edges at ss and ff and moved the window in directions that do not follow the edge. The search is now tuned on the model (R5), and the whole receiver at tt from enable with the present search locks after 9.41 symbols and places the first window after lock on the edge (``make search-lock``, commit c3477d0).
+     - ``receiver`` bench at every corner (first_window_offset and every level). The 300 mV runs with ``signoff sim``, recorded in the README. ``make search-lock``: the whole receiver at tt from enable through an alternating preamble at 300 mV locked after 9.41 symbols, read all 12 bits whose dclk came after lock, and placed the first window after lock at offset -1, its guard slot on the last sample before the edge (``records/search_lock.txt``, commit c3477d0, extracted array, 74.0 CPU minutes).
    * - R14
      - high
      - The slicer's bottom plates floated between compares and its top plates kept the last decision's charge at ss, so every 0 after a full-scale 1 read 1 at 300 mV.

@@ -138,7 +138,7 @@ Records too long for CI are make targets whose results are committed under `reco
 | `make window-offset` | DR1 | receiver at 100 mV peak of data, differential, with the first window one sample early and one late, carrier 0 and 45 degrees from the zero-crossing placement, ss and ff | 8 of 8 bits in all 8 runs, least margin 76.9 mV against 107.1 mV (ss, early, 0 degrees), commit d1add49 | 13 to 16 min a run |
 | `make startup-phase` | DR3 | receiver at tt with pd released at 16 points over one clock period | no pointer error in any run, commit d1add49 | 3.7 to 4.8 min a run |
 | `make array-mismatch` | DR6 | extracted array, sign comparator, chopper and integrator with mismatch, seeds 1 to 30, over a 0 and a 1 at 30 mV peak of data, differential, ff | every sample holds, least margins 93.3 mV on the 0 and 45.8 mV on the 1, commit ea85805 | 124.8 min for the 30 |
-| `make search-lock` | R13 | receiver at tt from enable through a preamble of 12 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge), then data, at 300 mV peak of data, differential | lock after 9.41 symbols, 12 of 12 bits after lock, first window after lock at offset -1, commit ef4e2ce, with the search before commit 006b5f3; a run with the present search was stopped after 64 CPU minutes to leave the machine to CI, so it is not recorded | 43.9 min |
+| `make search-lock` | R13 | receiver at tt from enable through a preamble of 12 alternating bits (1, 0, 1, 0, so that the carrier phase flips at every other symbol edge), then data, at 300 mV peak of data, differential | lock after 9.41 symbols, 12 of 12 bits after lock, first window after lock at offset -1, commit c3477d0 (the same as at commit ef4e2ce with the search before commit 006b5f3) | 74.0 min |
 
 ### The drawn array
 
