@@ -20,7 +20,7 @@ Pins
      - 1.7 to 1.9 V, 0 to 70 C
    * - rf_p, rf_n
      - analog in
-     - data coil, AC-coupled inside the macro, 30 to 300 mV peak of data, differential (rf_p - rf_n)
+     - data coil, AC-coupled inside the macro, 30 to 100 mV peak of data, differential (rf_p - rf_n)
    * - clk16
      - in
      - 16 MHz sampling clock, from the bench clock
@@ -242,7 +242,7 @@ These rows of the specification are not met yet. They stand in ``signoff/pending
      - 54,368 at ss, expected to stay unmet
      - model
 
-The search does not always hold the window within one sample of the symbol edge after lock: 42 of the 48 model lock runs at ss do (``doc/lock_time.txt``) and 283 of the 512 runs between the grid edges, whose windows range from 2 samples early to 4 late. The logic bench lists 7 of its 32 cases as misses (a window 2 samples off after some lock decisions or a clock offset, late lock on 0011 data with no preamble, lock on an idle carrier, and the bit lost while ready is low). Every bit read with lock high is correct in the lock runs. Until the search is mended, you must not rely on lock staying low on an idle carrier.
+The search does not always hold the window within one sample of the symbol edge after lock: 42 of the 48 model lock runs at ss do (``doc/lock_time.txt``) and 283 of the 512 runs between the grid edges, whose windows range from 2 samples early to 4 late. The logic bench lists 7 of its 32 cases as misses (a window 2 samples off after some lock decisions or a clock offset, late lock on 0011 data with no preamble, lock on an idle carrier, and the bit lost while ready is low). Every bit read with lock high is correct in the lock runs. At 300 mV peak the model at ss reads wrong bits after lock wherever the window sits one sample early. Until the search is mended, you must not rely on lock staying low on an idle carrier.
 
 Curves
 ------

@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, and the receiver'
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| rf_p, rf_n | analog in | data coil, AC-coupled inside, 30 to 300 mV peak of data, differential (rf_p - rf_n) |
+| rf_p, rf_n | analog in | data coil, AC-coupled inside, 30 to 100 mV peak of data, differential (rf_p - rf_n) |
 | clk16 | in | 16 MHz sampling clock |
 | pd | in | power-down, active high |
 | test_en, test_sel0, test_sel1 | in | test mux enable and select (0 int_p, 1 int_n, 2 th_p, 3 th_n) |
@@ -98,7 +98,7 @@ Every model bench first runs `model/parameters.py` at its corner, which simulate
 | model_interferer (stretch), fewest correct bits of 1,000 with the interferer at +18 dB | at least 1,000 | 1,000 | ss | model |
 | model_noise (stretch), correct bits of 100,000 at 16 dB Eb/N0 at the pins | at least 100,000 | 54,076 (54,368 with the lean tracking, CI at commit 32c58dc) | ss | model |
 
-The lock rows come from `signoff sim signoff/batrel.toml model --corner ss` at commit 039e976 (the run of `make plots`), the others from the fresh-clone CI run at commit 33165a3. The fresh-clone CI at commit 32c58dc, with the lean tracking, gave the same agreement and +18 dB figures. In the agreement run the transistors ended the two 1s at 227.0 and 225.8 mV and the 0 at -4.6 mV, the model at 244.7, 246.0 and -5.8 mV. After lock the window's first integrated sample was within one sample of the symbol edge in 42 of the 48 lock runs and in 283 of the 512 runs between the grid edges, and ranged from 2 samples early to 4 late. The guard samples make one sample harmless, and every bit was read correctly, but the search does not yet hold the window within one sample (listed in `signoff/pending`).
+The lock rows come from `signoff sim signoff/batrel.toml model --corner ss` at commit 039e976 (the run of `make plots`), the others from the fresh-clone CI run at commit 33165a3. The fresh-clone CI at commit 32c58dc, with the lean tracking, gave the same agreement and +18 dB figures. In the agreement run the transistors ended the two 1s at 227.0 and 225.8 mV and the 0 at -4.6 mV, the model at 244.7, 246.0 and -5.8 mV. After lock the window's first integrated sample was within one sample of the symbol edge in 42 of the 48 lock runs and in 283 of the 512 runs between the grid edges, and ranged from 2 samples early to 4 late. Up to 100 mV peak the guard samples make one sample harmless, and every bit was read correctly, but the search does not yet hold the window within one sample (listed in `signoff/pending`).
 
 The block simulations gave these parameters (same CI run, bench `model` at ss and `agreement` at tt).
 
