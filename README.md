@@ -207,7 +207,7 @@ The project's own tests (`make test`) check every logic pin through d_cosim with
 
 ## Benches and CPU time
 
-The times are the wall time of each run in the whole sign-off run at commit 44630c4 (the model's benches: CPU time of the runs named, made with `signoff sim`), one ngspice thread a run and at most eight runs at once on this project's 8-core machine. The runs' CPU (user) time added up to 12% less than these. The whole CI took 22.3 minutes of wall time and 146.6 CPU minutes (user time) with the sign-off of `signoff/batrel.toml`, before the sign-off of `signoff/sc_array.toml`, which took 2.9 CPU minutes in its own run. A second fresh-clone CI at commit 23bc7fb, with both configurations, ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 5 passed, 0 failed) in 28.1 minutes and 195.9 CPU minutes, every run about 30% slower on the same machine, so the 160 CPU minutes that CI aims at is not held in every run and stays listed. With the model's benches, the fresh-clone CI at commit 33165a3 ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 9 passed, 0 failed) in 44.8 minutes and 271.0 CPU minutes, while a 20-minute run of `make ber` shared the machine, against the plan's 185 CPU minutes with every part built. With the logic bench, the OpenROAD flow and the read-pointer fault added, the fresh-clone CI at commit 32c58dc (`HOME=$(mktemp -d) CI=true bash .ci/run`) ended green (SIGNOFF OPEN for batrel with 27 of 30 rows met and 3 of 3 faults caught, SIGNOFF PASS for sc_array, 13 tests passed) in 49.1 minutes of wall time and 250.7 CPU minutes of user time (1.8 of system), while the 30-sample `make array-mismatch` record ran two simulations beside it. On a 2-core machine that is about 125 minutes, over CI's 120, so ci_cpu_budget stays listed. A second fresh-clone CI at commit 1c23b03, alone on the machine, ended green the same way in 37.2 minutes of wall time and 219.6 CPU minutes of user time (1.7 of system), still over the plan's 185. The fresh-clone CI at commit 223b0a7, with the search of commit 006b5f3, ran on a slower machine, where each bench took about 2.7 times its recorded CPU time (the receiver 42 to 44 CPU minutes a corner). It ended with SIGNOFF FAIL for batrel after 95.0 minutes of wall time and 540.4 CPU minutes of user time (8.8 of system): every row and planted fault held as listed (28 of 32 items, the 3 missed rows in `signoff/pending`, 3 of 3 faults caught, 13 tests passed), but the powerdown bench, which now carries 4,847 kit cells of the routed logic, was stopped at its 20-minute limit (ngspice exit -9). The sc_array configuration did not run after that failure. A standalone run showed the cause: the deck's whole copy of the routed logic needed more than the machine's 24 GB and was stopped by the out-of-memory killer. With the logic weighed by pin state (commit cb56827), the fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`) ended green on the same slower machine: SIGNOFF OPEN for batrel with 29 of 32 rows met (the 3 missed rows in `signoff/pending`) and 3 of 3 faults caught, SIGNOFF PASS for sc_array, 15 tests passed, in 88.3 minutes of wall time and 499.5 CPU minutes of user time (2.4 of system). powerdown_current read 0.572 uA there, and every other figure as in the run at 223b0a7. A second fresh-clone CI at commit 57220f6 ended the same way in 89.7 minutes of wall time and 503.9 CPU minutes of user time (2.2 of system). The fresh-clone CI at commit 781a575 (documents and the search-lock record since then) ended the same way, every figure as at cb56827, in 84.4 minutes of wall time and 477.1 CPU minutes of user time (2.1 of system).
+The times are the wall time of each run in the whole sign-off run at commit 44630c4 (the model's benches: CPU time of the runs named, made with `signoff sim`), one ngspice thread a run and at most eight runs at once on this project's 8-core machine. The runs' CPU (user) time added up to 12% less than these. The whole CI took 22.3 minutes of wall time and 146.6 CPU minutes (user time) with the sign-off of `signoff/batrel.toml`, before the sign-off of `signoff/sc_array.toml`, which took 2.9 CPU minutes in its own run. A second fresh-clone CI at commit 23bc7fb, with both configurations, ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 5 passed, 0 failed) in 28.1 minutes and 195.9 CPU minutes, every run about 30% slower on the same machine, so the 160 CPU minutes that CI aims at is not held in every run and stays listed. With the model's benches, the fresh-clone CI at commit 33165a3 ended green (SIGNOFF OPEN for batrel, SIGNOFF PASS for sc_array, 9 passed, 0 failed) in 44.8 minutes and 271.0 CPU minutes, while a 20-minute run of `make ber` shared the machine, against the plan's 185 CPU minutes with every part built. With the logic bench, the OpenROAD flow and the read-pointer fault added, the fresh-clone CI at commit 32c58dc (`HOME=$(mktemp -d) CI=true bash .ci/run`) ended green (SIGNOFF OPEN for batrel with 27 of 30 rows met and 3 of 3 faults caught, SIGNOFF PASS for sc_array, 13 tests passed) in 49.1 minutes of wall time and 250.7 CPU minutes of user time (1.8 of system), while the 30-sample `make array-mismatch` record ran two simulations beside it. On a 2-core machine that is about 125 minutes, over CI's 120, so ci_cpu_budget stays listed. A second fresh-clone CI at commit 1c23b03, alone on the machine, ended green the same way in 37.2 minutes of wall time and 219.6 CPU minutes of user time (1.7 of system), still over the plan's 185. The fresh-clone CI at commit 223b0a7, with the search of commit 006b5f3, ran on a slower machine, where each bench took about 2.7 times its recorded CPU time (the receiver 42 to 44 CPU minutes a corner). It ended with SIGNOFF FAIL for batrel after 95.0 minutes of wall time and 540.4 CPU minutes of user time (8.8 of system): every row and planted fault held as listed (28 of 32 items, the 3 missed rows in `signoff/pending`, 3 of 3 faults caught, 13 tests passed), but the powerdown bench, which now carries 4,847 kit cells of the routed logic, was stopped at its 20-minute limit (ngspice exit -9). The sc_array configuration did not run after that failure. A standalone run showed the cause: the deck's whole copy of the routed logic needed more than the machine's 24 GB and was stopped by the out-of-memory killer. With the logic weighed by pin state (commit cb56827), the fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`) ended green on the same slower machine: SIGNOFF OPEN for batrel with 29 of 32 rows met (the 3 missed rows in `signoff/pending`) and 3 of 3 faults caught, SIGNOFF PASS for sc_array, 15 tests passed, in 88.3 minutes of wall time and 499.5 CPU minutes of user time (2.4 of system). powerdown_current read 0.572 uA there, and every other figure as in the run at 223b0a7. A second fresh-clone CI at commit 57220f6 ended the same way in 89.7 minutes of wall time and 503.9 CPU minutes of user time (2.2 of system). The fresh-clone CI at commit 781a575 (documents and the search-lock record since then) ended the same way, every figure as at cb56827, in 84.4 minutes of wall time and 477.1 CPU minutes of user time (2.1 of system). The fresh-clone CI at commit 9abfaec (documents only since then) ended the same way, every figure as at cb56827, in 69.4 minutes of wall time and 417.3 CPU minutes of user time (2.1 of system).
 
 | Bench | What it runs | Corners | Time a run |
 |---|---|---|---|
